@@ -1,0 +1,101 @@
+Impadine S-parameters, stability and supply impedance
+
+.include ../spice/lna.spice
+.include ../spice/board.spice
+
+* BOARD, SUPPLY AND REFERENCE
+vsupply vdd_supply 0 {vdd}
+xboard src rfin vdd_supply vdd vss_in vss_out lna_board
+iref vdd_supply iref 100u
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* PORTS
+vin src 0 dc 0 ac 0 portnum 1 z0 50
+vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* PROBE ON THE CHIP SUPPLY
+iprobe 0 vdd dc 0 ac 0
+
+* DEVICE UNDER TEST
+xlna rfin rfout iref en vdd vss_in vss_out lna
+
+.control
+set num_threads=1
+
+* BAND
+sp lin 61 2.11g 2.17g
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s22 = db(s_2_2)
+let s21_band_min_db = vecmin(s21)
+let s11_band_max_db = vecmax(s11)
+let s22_band_max_db = vecmax(s22)
+let s21_2g11_db = s21[0]
+let s21_2g14_db = s21[30]
+let s21_2g17_db = s21[60]
+echo "s21_band_min_db = $&s21_band_min_db"
+echo "s11_band_max_db = $&s11_band_max_db"
+echo "s22_band_max_db = $&s22_band_max_db"
+echo "s21_2g14_db = $&s21_2g14_db"
+echo "s21_2g11_db = $&s21_2g11_db"
+echo "s21_2g17_db = $&s21_2g17_db"
+
+* PEAK GAIN
+sp lin 301 1.5g 3g
+let gain = db(s_2_1)
+let peak = vecmax(gain)
+let index = 0
+let peak_index = 0
+while index < length(gain)
+  if gain[index] >= peak
+    let peak_index = index
+  end
+  let index = index + 1
+end
+let f_peak_ghz = frequency[peak_index] / 1e9
+echo "f_peak_ghz = $&f_peak_ghz"
+
+* STABILITY
+sp dec 100 10meg 10g
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+let mu_min = vecmin(mu)
+echo "mu_min = $&mu_min"
+let margin = 1e9
+let f_margin = 0
+let index = 0
+while index < length(mu)
+  if frequency[index] >= 0.3e9
+    if frequency[index] <= 6e9
+      if mu[index] < margin
+        let margin = mu[index]
+        let f_margin = frequency[index]
+      end
+    end
+  end
+  let index = index + 1
+end
+let mu_margin = margin
+let f_mu_margin_ghz = f_margin / 1e9
+echo "mu_margin = $&mu_margin"
+echo "f_mu_margin_ghz = $&f_mu_margin_ghz"
+
+* SUPPLY IMPEDANCE
+alter iprobe acmag = 1
+ac dec 100 10meg 10g
+let zvdd = mag(v(vdd))
+let z_vdd_peak_ohm = vecmax(zvdd)
+let index = 0
+let f_z = 0
+while index < length(zvdd)
+  if zvdd[index] >= z_vdd_peak_ohm
+    let f_z = frequency[index]
+  end
+  let index = index + 1
+end
+let f_z_vdd_peak_ghz = f_z / 1e9
+echo "z_vdd_peak_ohm = $&z_vdd_peak_ohm"
+echo "f_z_vdd_peak_ghz = $&f_z_vdd_peak_ghz"
+.endc
+.end

@@ -1,0 +1,21 @@
+* Board side of every bench: the input network in front of rfin, the supply lead and the two ground returns
+
+.param lg_value=13n lg_q=30 c_block=22p
+
+.subckt lna_board src rfin vdd_supply vdd vss_in vss_out
+* DC BLOCK AND GATE INDUCTOR
+* Lg keeps one value at every corner, with its loss set for a Q of 30 at 2.14 GHz.
+c_block src lg_in {c_block}
+lg lg_in lg_loss {lg_value}
+rlg lg_loss rfin {6.2831853*2.14g*lg_value/lg_q}
+
+* SUPPLY LEAD
+l_vdd vdd_supply vdd_loss 1n
+r_vdd vdd_loss vdd 0.5
+
+* GROUND RETURNS
+l_vss_in vss_in vss_in_loss 0.5n
+r_vss_in vss_in_loss 0 0.1
+l_vss_out vss_out vss_out_loss 0.5n
+r_vss_out vss_out_loss 0 0.1
+.ends

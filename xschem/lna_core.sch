@@ -1,0 +1,113 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CASCODE CORE} -300 -460 0 0 0.5 0.5 {}
+C {iopin.sym} -260 -380 0 0 {name=p1 lab=g}
+C {iopin.sym} -260 -340 0 0 {name=p2 lab=s}
+C {iopin.sym} -260 -300 0 0 {name=p3 lab=d}
+C {iopin.sym} -260 -260 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -260 -220 0 0 {name=p5 lab=vss_in}
+C {iopin.sym} -260 -180 0 0 {name=p6 lab=vss_out}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
+W=240
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {120 fingers of 2 um: Cgs and Ls give the noise match near 1.8 kohm at the pad} 50 110 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=d1}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=g}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=s}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss_out}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2
+W=240
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {same fingers as M1, so the d1 node stays small} 50 -50 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=d}
+C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=g2}
+C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=d1}
+C {lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss_out}
+T {CASCODE GATE FILTER} 400 -460 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=R_cas
+W=0.35
+L=21
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {20 kohm: g2 is fed from vdd but kept off the supply resonance} 520 -320 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 -330 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 -270 0 0 {name=l10 lab=g2}
+C {lab_pin.sym} 460 -300 0 0 {name=l11 lab=vss_out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=C_cas
+W=29
+L=29
+MF=2
+model=cap_mim_m3_1
+spiceprefix=X}
+T {3.4 pF: M2 gate at RF ground, 16 ohm at 2.14 GHz. Returned to vss_in: on vss_out
+the tap current moved the gate and took mu below 1 near 4.4 GHz at fast_cold} 520 -170 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2}
+C {lab_pin.sym} 480 -130 0 0 {name=l13 lab=vss_in}
+T {SUPPLY DECOUPLING} 400 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 40 0 0 {name=C_dec
+W=29
+L=29
+MF=6
+model=cap_mim_m3_1
+spiceprefix=X}
+T {10 pF against the 1 nH supply lead} 520 30 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 10 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 480 70 0 0 {name=l15 lab=vdec}
+C {sky130_fd_pr/res_generic_po.sym} 480 180 0 0 {name=R_dec
+W=8
+L=1.65
+model=res_generic_po
+spiceprefix=X
+mult=1}
+T {10 ohm, near sqrt(L/C): damps the lead resonance below the band} 520 170 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 150 0 0 {name=l16 lab=vdec}
+C {lab_pin.sym} 480 210 0 0 {name=l17 lab=vss_out}
+T {WIRE LOADS} -300 260 0 0 0.4 0.4 {}
+T {estimates until the cell is drawn} -300 300 0 0 0.25 0.25 {}
+C {capa.sym} -200 400 0 0 {name=C_wire_g
+m=1
+value=15f}
+C {lab_pin.sym} -200 370 0 0 {name=l18 lab=g}
+C {lab_pin.sym} -200 430 0 0 {name=l19 lab=vss_out}
+C {capa.sym} -60 400 0 0 {name=C_wire_d1
+m=1
+value=10f}
+C {lab_pin.sym} -60 370 0 0 {name=l20 lab=d1}
+C {lab_pin.sym} -60 430 0 0 {name=l21 lab=vss_out}
+C {capa.sym} 80 400 0 0 {name=C_wire_d
+m=1
+value=25f}
+C {lab_pin.sym} 80 370 0 0 {name=l22 lab=d}
+C {lab_pin.sym} 80 430 0 0 {name=l23 lab=vss_out}
+C {capa.sym} 220 400 0 0 {name=C_wire_s
+m=1
+value=15f}
+C {lab_pin.sym} 220 370 0 0 {name=l24 lab=s}
+C {lab_pin.sym} 220 430 0 0 {name=l25 lab=vss_out}

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CAPACITIVE TAP} -200 -300 0 0 0.5 0.5 {}
+T {C1 in series with C2 steps the 50 ohm load up to the tank's own loss resistance} -200 -260 0 0 0.3 0.3 {}
+C {iopin.sym} -160 -180 0 0 {name=p1 lab=d}
+C {iopin.sym} -160 -140 0 0 {name=p2 lab=out}
+C {iopin.sym} -160 -100 0 0 {name=p3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
+W=24
+L=24
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+T {1.19 pF, with Ld resonates at 2.14 GHz} 30 -40 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=d}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2
+W=25
+L=25
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+T {1.27 pF, plus the pad: tap ratio for a loaded Q of 4} 30 160 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
+C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
+C {capa.sym} 300 200 0 0 {name=C_pad
+m=1
+value="\{75f*pad_scale\}"}
+T {output pad, drawn as the input one} 330 160 0 0 0.25 0.25 {}
+C {lab_pin.sym} 300 170 0 0 {name=l5 lab=out}
+C {lab_pin.sym} 300 230 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R_leak
+W=1
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {5.5 kohm: keeps some loss at the output at low frequency, so mu clears 1 there} 630 160 0 0 0.25 0.25 {}
+C {lab_pin.sym} 600 170 0 0 {name=l7 lab=out}
+C {lab_pin.sym} 600 230 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 580 200 0 0 {name=l9 lab=vss}
