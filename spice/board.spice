@@ -1,6 +1,6 @@
 * Board side of every bench: the input network in front of rfin, the supply lead and the two ground returns
 
-.param lg_value=13n lg_q=30 c_block=22p
+.param lg_value=13n lg_q=30 c_block=22p l_supply=1n l_ground=0.5n
 
 .subckt lna_board src rfin vdd_supply vdd vss_in vss_out
 * DC BLOCK AND GATE INDUCTOR
@@ -10,12 +10,12 @@ lg lg_in lg_loss {lg_value}
 rlg lg_loss rfin {6.2831853*2.14g*lg_value/lg_q}
 
 * SUPPLY LEAD
-l_vdd vdd_supply vdd_loss 1n
+l_vdd vdd_supply vdd_loss {l_supply}
 r_vdd vdd_loss vdd 0.5
 
 * GROUND RETURNS
-l_vss_in vss_in vss_in_loss 0.5n
+l_vss_in vss_in vss_in_loss {l_ground}
 r_vss_in vss_in_loss 0 0.1
-l_vss_out vss_out vss_out_loss 0.5n
+l_vss_out vss_out vss_out_loss {l_ground}
 r_vss_out vss_out_loss 0 0.1
 .ends

@@ -66,10 +66,19 @@ L=29
 MF=2
 model=cap_mim_m3_1
 spiceprefix=X}
-T {3.4 pF: M2 gate at RF ground, 16 ohm at 2.14 GHz. Returned to vss_in: on vss_out
-the tap current moved the gate and took mu below 1 near 4.4 GHz at fast_cold} 520 -170 0 0 0.25 0.25 {}
-C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2}
+T {3.4 pF: M2 gate at RF ground. Returned to vss_in: on vss_out the tap current
+moved the gate and took mu below 1 near 4.4 GHz at fast_cold}  520 -170 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2_bypass}
 C {lab_pin.sym} 480 -130 0 0 {name=l13 lab=vss_in}
+C {sky130_fd_pr/res_generic_po.sym} 700 -220 0 0 {name=R_cas_damp
+W=1
+L=2.1
+model=res_generic_po
+spiceprefix=X
+mult=1}
+T {100 ohm: damps the gate and the ground leads, without it mu fell to 0 near 13 GHz} 740 -240 0 0 0.25 0.25 {}
+C {lab_pin.sym} 700 -250 0 0 {name=l26 lab=g2}
+C {lab_pin.sym} 700 -190 0 0 {name=l27 lab=g2_bypass}
 T {SUPPLY DECOUPLING} 400 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 40 0 0 {name=C_dec
 W=29

@@ -34,12 +34,12 @@ T {output pad, drawn as the input one} 330 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 170 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 300 230 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R_leak
-W=1
-L=15
+W=2
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {5.5 kohm: keeps some loss at the output at low frequency, so mu clears 1 there} 630 160 0 0 0.25 0.25 {}
+T {1 kohm: loss at the output below the band lifts mu there, for 0.2 dB of gain} 630 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 600 170 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 600 230 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l9 lab=vss}
