@@ -35,11 +35,27 @@ def shunt_noise(admittance, kelvin):
     return np.array([[0, 0], [0, admittance.real * kelvin / T0]], dtype=complex)
 
 
+def series_element(impedance, noise_resistance):
+    """(ABCD, N) of a series impedance whose open-circuit noise voltage is 4 k T0 noise_resistance."""
+    return series(impedance), np.array([[noise_resistance, 0], [0, 0]], dtype=complex)
+
+
+def shunt_element(admittance, noise_conductance):
+    """(ABCD, N) of a shunt admittance whose short-circuit noise current is 4 k T0 noise_conductance."""
+    return shunt(admittance), np.array([[0, 0], [0, noise_conductance]], dtype=complex)
+
+
 def cascade(front, back):
     """(ABCD, N) of two two-ports in cascade, front first: N = A1 N2 A1^H + N1."""
     front_abcd, front_noise = front
     back_abcd, back_noise = back
     return front_abcd @ back_abcd, front_abcd @ back_noise @ front_abcd.conj().T + front_noise
+
+
+def behind(front, noise):
+    """N of a two-port with noise matrix noise placed behind the network front, whose ABCD it does not need."""
+    front_abcd, front_noise = front
+    return front_abcd @ noise @ front_abcd.conj().T + front_noise
 
 
 def matrix_from_parameters(fmin, rn, yopt):
@@ -95,8 +111,9 @@ def fit(admittances, factors, tolerance=1e-3):
         raise NoiseFitError("a source admittance has no positive conductance")
     if np.any(f < 1):
         raise NoiseFitError("a noise factor is below 1")
-    if len({(round(y.real, 12), round(y.imag, 12)) for y in ys}) < 4:
-        raise NoiseFitError("fewer than four distinct source admittances")
+    # Four distinct points would fit exactly, so a bad one could not show in the residual.
+    if len({(round(y.real, 12), round(y.imag, 12)) for y in ys}) < 6:
+        raise NoiseFitError("fewer than six distinct source admittances")
     gs, bs = ys.real, ys.imag
     scale = 1 / np.mean(np.abs(ys))
     basis = np.column_stack([np.ones_like(gs), (gs + bs ** 2 / gs) * scale, 1 / gs / scale, bs / gs])

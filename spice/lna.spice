@@ -1,7 +1,5 @@
 * Impadine top level: the four leaf cells, the lumped inductors and the gate-resistance estimate
 
-.param pad_scale=1
-
 * GATE RESISTANCE ESTIMATE
 * Distributed poly of fingers contacted at both ends, one poly contact at each end of every finger,
 * and the metal strap. The kit's sheet and contact parameters follow the res corner.

@@ -51,7 +51,7 @@ C {lab_pin.sym} -120 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} -80 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -80 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -120 0 0 {name=Msw_n
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -69,26 +69,7 @@ C {lab_pin.sym} -80 -150 0 0 {name=l9 lab=pg}
 C {lab_pin.sym} -120 -120 0 0 {name=l10 lab=en}
 C {lab_pin.sym} -80 -90 0 0 {name=l11 lab=nsw}
 C {lab_pin.sym} -80 -120 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -280 0 0 {name=Mp_dio
-W=8
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {pmos diode, 100 uA} 230 -260 0 0 0.25 0.25 {}
-C {lab_pin.sym} 220 -250 0 0 {name=l13 lab=pg}
-C {lab_pin.sym} 180 -280 0 0 {name=l14 lab=pg}
-C {lab_pin.sym} 220 -310 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 220 -280 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=Mp_out
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=Mp_dio
 W=32
 L=1
 nf=8
@@ -99,7 +80,27 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {pmos diode, 100 uA; low threshold, so pg keeps the nmos mirror
+in saturation at slow and cold} 230 -260 0 0 0.25 0.25 {}
+C {lab_pin.sym} 220 -250 0 0 {name=l13 lab=pg}
+C {lab_pin.sym} 180 -280 0 0 {name=l14 lab=pg}
+C {lab_pin.sym} 220 -310 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 220 -280 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=Mp_out
+W=128
+L=1
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {1:4, 400 uA into the replica} 430 -260 0 0 0.25 0.25 {}
@@ -128,9 +129,9 @@ C {lab_pin.sym} 220 -470 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 220 -440 0 0 {name=l24 lab=vdd}
 T {REPLICA} 600 -220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M_rep
-W=24
+W=26
 L=0.15
-nf=12
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +142,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {M1's finger, 12 of its 120: core runs at 10 times 400 uA} 730 20 0 0 0.25 0.25 {}
+T {M1's finger, 13 of its 120: the core runs at 9.2 times 400 uA} 730 20 0 0 0.25 0.25 {}
 C {lab_pin.sym} 720 -30 0 0 {name=l25 lab=vrep}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=vrep}
 C {lab_pin.sym} 720 30 0 0 {name=l27 lab=vss}

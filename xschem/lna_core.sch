@@ -25,11 +25,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {120 fingers of 2 um: Cgs and Ls give the noise match near 1.8 kohm at the pad} 50 110 0 0 0.25 0.25 {}
+T {120 fingers of 2 um: Cgs and Ls give the noise match near 1.8 kohm at the pad.
+Own p-well over deep n-well, tied to vss_in: on the substrate of vss_out its
+source junction coupled the output ground into the input loop} 50 110 0 0 0.25 0.25 {}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=d1}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=g}
 C {lab_pin.sym} 20 130 0 0 {name=l3 lab=s}
-C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss_out}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss_in}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2
 W=240
 L=0.15
@@ -83,19 +85,28 @@ T {SUPPLY DECOUPLING} 400 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 40 0 0 {name=C_dec
 W=29
 L=29
-MF=6
+MF=24
 model=cap_mim_m3_1
 spiceprefix=X}
-T {10 pF against the 1 nH supply lead} 520 30 0 0 0.25 0.25 {}
+T {41 pF, four times C_rf, so its damped branch holds the lead resonance down} 520 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 40 0 0 {name=C_rf
+W=29
+L=29
+MF=4
+model=cap_mim_m3_1
+spiceprefix=X}
+T {6.8 pF undamped: the return of Ld's RF current, so no resistor sits in the tank} 840 30 0 0 0.25 0.25 {}
+C {lab_pin.sym} 800 10 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 800 70 0 0 {name=l29 lab=vss_out}
 C {lab_pin.sym} 480 10 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 480 70 0 0 {name=l15 lab=vdec}
 C {sky130_fd_pr/res_generic_po.sym} 480 180 0 0 {name=R_dec
-W=8
+W=18
 L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
-T {10 ohm, near sqrt(L/C): damps the lead resonance below the band} 520 170 0 0 0.25 0.25 {}
+T {4.4 ohm, near sqrt(L/C) of the 1 nH lead and 48 pF: damps the resonance near 0.7 GHz} 520 170 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 150 0 0 {name=l16 lab=vdec}
 C {lab_pin.sym} 480 210 0 0 {name=l17 lab=vss_out}
 T {WIRE LOADS} -300 260 0 0 0.4 0.4 {}
