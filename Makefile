@@ -3,9 +3,12 @@ CELLS := lna_core lna_bias lna_padcap lna_outmatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/impadine.toml
 
-.PHONY: all netlists typical test clean
+.PHONY: all setup netlists typical test clean
 
-all: netlists typical
+all: setup netlists typical
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second review of
 the plan and the requirements added case R2.1. Later findings from our own simulations are kept here too,
-because they changed the architecture (S1 and S2). Every finding has a test or a run, named below.
+because they changed the architecture (S1 to S4). Every finding has a test or a run, named below.
 
 Findings
 --------
@@ -26,15 +26,17 @@ Findings
        decoupling, output tap), each with 0.5 nH and 0.1 ohm in every bench.
      - Row ``mu`` at every corner. Planted fault ``tap_on_input_ground`` (output tap on ``vss_in``) must fail
        it, and does (mu 0.44 to 0.46 near 3 GHz). Recorded run of the sp bench at tt with the ground leads at
-       0.5 and 1 nH (``--at l_ground=0.5n,1n``).
+       0.5 and 1 nH (``--at l_ground=0.5n,1n``): mu 1.044 and 0.957. The 1 nH case is a listed miss.
    * - DR2
      - The 1 nH supply lead with 20 pF of decoupling resonates near 1.1 GHz with a Q of 14, and through M2's gate
        and Cgd the input resistance turns negative there.
      - high
-     - Decoupling with a series resistor near sqrt(L/C) (10 pF with 10 ohm), and M2's gate on its own node,
-       fed from vdd through 20 kohm of res_high_po and bypassed locally.
+     - Decoupling of 41 pF behind 4.4 ohm, near sqrt(L/C), beside 6.8 pF undamped for the tank's RF
+       current (see S3), and M2's gate on its own node, fed from vdd through 20 kohm of res_high_po and
+       bypassed locally.
      - The sp bench prints mu over 0.3 to 6 GHz with its frequency and the peak of abs(Z) at the chip's vdd,
-       at every corner. Recorded sweep of the supply lead at 0.5, 1 and 2 nH at tt (``--at l_supply=...``).
+       at every corner. Recorded sweep of the supply lead at tt (``--at l_supply=0.5n,1n,2n``): in-band S21
+       of 16.32, 16.23 and 16.17 dB, mu at least 1.040, gain peak at 2.135 to 2.15 GHz.
    * - DR3
      - ngspice-45's ``temp=`` on a resistor puts its noise at 317 K for a 290 K source, so F - 1 reads 8.5% low.
      - high
@@ -97,4 +99,18 @@ Findings
        10 GHz with 1 nH.
      - medium
      - 100 ohm of poly in series with the bypass. It costs 0.2 dB of noise figure.
-     - Recorded sp runs at tt with ``l_ground`` at 0.5 and 1 nH, and an extended sweep to 30 GHz.
+     - Recorded sp runs at tt with ``l_ground`` at 0.5 and 1 nH, and an extended sweep to 30 GHz outside the
+       bench.
+   * - S3
+     - The damping resistor of the decoupling sat in the loop of the tank's RF current, so in-band S21 moved
+       by 1.6 dB as the supply lead went from 0.5 to 2 nH.
+     - medium
+     - 6.8 pF of undamped MIM from vdd to ``vss_out`` carries the tank current, beside 41 pF behind 4.4 ohm.
+     - The recorded supply-lead sweep of DR2.
+   * - S4
+     - With M1's substrate on ``vss_out`` its source junction coupled the output ground into the input loop,
+       and mu fell to 0.994 near 4.6 GHz at fast_cold once the decoupling had less loss.
+     - high
+     - M1 sits in its own p-well tied to ``vss_in``, to be drawn over deep n-well. The rest of the core taps
+       the substrate to ``vss_out`` only.
+     - Row ``mu`` at fast_cold, and the layout's LVS once it is drawn.

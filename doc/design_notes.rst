@@ -1,0 +1,65 @@
+Design notes
+============
+
+The notes below keep each failure met while the schematic was brought up, with its cause and fix. Every run
+named here is a ``signoff sim signoff/impadine.toml BENCH`` run on the schematic unless it says otherwise.
+
+Input device and gate inductor
+------------------------------
+
+We first sized M1 at 40 fingers of 2 um. With its Ls it needed a gate inductor near 33 nH to reach 50 ohm,
+and at a Q of 30 that inductor alone cost about 1.3 dB of noise figure (exploratory two-port runs of the bare
+core, outside the project). The inductor's loss grows with its reactance, so we widened M1 to 120 fingers and
+raised Ls to 1 nH. The pad node then needs about 1.8 kohm of parallel resistance, Lg falls to 13 nH and the
+noise figure at tt came out at 1.16 dB in the first ``noise`` run.
+
+The design mode of the noise-parameter script picks the shunt capacitance and Lg for a noise match alone
+(297 fF and 9.0 nH at tt). We tried that pick in a scratch copy: the noise figure at tt fell by 0.05 dB to
+1.26 dB, but S11 rose to -12.9 dB at tt and -10.4 dB at fast_cold, and the noise figure at slow_hot rose to
+1.83 dB. We kept the power-match pick (122 fF and 13 nH). Rn of the whole input is still 0.23 to 0.35 of the
+bare core's, and Zopt sits at 84 - j18 ohm at tt.
+
+Stability
+---------
+
+* The first cut gave mu of 0.96 near 4.5 GHz at fast_cold (``sp --corner fast_cold``). M2's gate bypass
+  returned to ``vss_out``, which carries the current of the output tap, so the output moved M2's gate and
+  fed back through Cgd of M1. With the bypass returned to ``vss_in`` mu rose to 1.023.
+* An extended sweep to 30 GHz, outside the bench, then showed mu near 0 at 13 GHz with the 0.5 nH ground
+  leads, and the sp bench gave mu of 0.10 at 10 GHz with 1 nH leads. The bypass capacitor resonated with the
+  leads with nothing to damp it. 100 ohm of poly in series with the bypass kept mu above 1.019 up to 30 GHz
+  with both leads, and cost 0.2 dB of noise figure (1.18 to 1.37 dB at tt).
+* mu over 0.3 to 6 GHz stayed at 1.02 near 0.3 GHz, where both ports are almost lossless. A 1 kohm leak from
+  ``rfout`` to ``vss_out`` lifted the lowest mu to 1.08 to 1.12 for 0.2 dB of gain.
+* With both ground returns at 1 nH the present design gives mu of 0.957 near 5.9 GHz at tt
+  (``sp --corner tt --at l_ground=1n``). It is listed as a miss in ``signoff/pending``; the package must keep
+  the returns near 0.5 nH.
+
+Supply decoupling
+-----------------
+
+The recorded sweep of the supply lead (``sp --corner tt --at l_supply=0.5n,1n,2n``) moved in-band S21 from
+15.1 to 13.5 dB, against 0.5 dB allowed. The 10 ohm damping resistor of the decoupling sat in the loop of the
+tank's RF current (Ld, vdd, decoupling, ``vss_out``, C2, C1). We added 6.8 pF of undamped MIM from vdd to
+``vss_out`` for that current, and kept 41 pF behind 4.4 ohm, four times as much, to damp the lead resonance.
+The spread fell to 0.14 dB (16.32, 16.23 and 16.17 dB), and the gain rose by about 1.3 dB.
+
+The lower loss out of band took mu to 0.994 near 4.6 GHz at fast_cold. M1's source junction to the substrate,
+tied to ``vss_out``, coupled the output ground into the input loop. M1 now has its own p-well, tied to
+``vss_in``, which the layout must draw over deep n-well. mu came back to 1.055 at fast_cold.
+
+Bias
+----
+
+The first pre-mirror used a standard-threshold pmos diode of 8 um by 1 um. At 100 uA it needed about 1.55 V,
+which left 0.25 V at tt and 0.15 V at slow_cold for the nmos mirror and its enable switch, both then in triode
+(``supply`` runs at every corner). The core ran at 3.19 mA at tt and 2.27 mA at slow_cold against 4.0 mA
+designed. Low-threshold pmos of 32 um by 1 um at 1:4 keep about 0.8 V there at slow and cold. The replica
+went from 12 to 13 of M1's 120 fingers at the same time, so the core runs at 9.2 times 400 uA. The supply
+current is now 4.22 mA at tt, with a spread of 2.6% over 20 mismatch samples.
+
+Benches
+-------
+
+ngspice-45 stops with a segmentation fault on ``meas`` after an ``sp`` analysis. The sp bench takes its
+figures with vector functions and loops over the sweep instead.
