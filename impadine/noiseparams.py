@@ -116,7 +116,7 @@ def corner_parameters(corner):
 
 
 def measurement_deck(corner, pad_dc, sources=CORE_SOURCES):
-    # lna.spice sets pad_scale for stand-alone use, so the corner's parameters are given again after it.
+    # The corner's parameters are given again after the project's files, as signoff does for its own decks.
     lines = [f"Noise parameters at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{path}"' for path in PROJECT_SPICE]
     lines += corner_parameters(corner)
