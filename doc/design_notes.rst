@@ -13,11 +13,13 @@ core, outside the project). The inductor's loss grows with its reactance, so we 
 raised Ls to 1 nH. The pad node then needs about 1.8 kohm of parallel resistance, Lg falls to 13 nH and the
 noise figure at tt came out at 1.16 dB in the first ``noise`` run.
 
-The design mode of the noise-parameter script picks the shunt capacitance and Lg for a noise match alone
-(297 fF and 9.0 nH at tt). We tried that pick in a scratch copy: the noise figure at tt fell by 0.05 dB to
-1.26 dB, but S11 rose to -12.9 dB at tt and -10.4 dB at fast_cold, and the noise figure at slow_hot rose to
-1.83 dB. We kept the power-match pick (122 fF and 13 nH). Rn of the whole input is still 0.23 to 0.35 of the
-bare core's, and Zopt sits at 84 - j18 ohm at tt.
+The design mode of the noise-parameter script (``python3 -m impadine.noiseparams --design RUN_FOLDER``) gives two picks of the pad's shunt capacitance and Lg. The
+noise match alone (Yopt at 50 ohm) asks for 297 fF and 9.0 nH at tt. We tried it in a scratch copy: the noise
+figure at tt fell by 0.05 dB to 1.26 dB, but S11 rose to -12.9 dB at tt and -10.4 dB at fast_cold, and the
+noise figure at slow_hot rose to 1.83 dB. The script then gives -9.5 dB for S11 at that pick. The power match
+asks for 118 fF and 13.3 nH, and we took it: a 3.6 um MIM beside the 75 fF pad estimate and the 14 fF of
+lna_bias. Rn of the whole input is 0.24 to 0.36 of the bare core's, and Zopt sits at 89 - j17 ohm at tt
+(``noiseparams --corner tt``).
 
 Stability
 ---------
@@ -31,7 +33,7 @@ Stability
   with both leads, and cost 0.2 dB of noise figure (1.18 to 1.37 dB at tt).
 * mu over 0.3 to 6 GHz stayed at 1.02 near 0.3 GHz, where both ports are almost lossless. A 1 kohm leak from
   ``rfout`` to ``vss_out`` lifted the lowest mu to 1.08 to 1.12 for 0.2 dB of gain.
-* With both ground returns at 1 nH the present design gives mu of 0.957 near 5.9 GHz at tt
+* With both ground returns at 1 nH the present design gives mu of 0.950 near 5.9 GHz at tt
   (``sp --corner tt --at l_ground=1n``). It is listed as a miss in ``signoff/pending``; the package must keep
   the returns near 0.5 nH.
 
@@ -42,7 +44,8 @@ The recorded sweep of the supply lead (``sp --corner tt --at l_supply=0.5n,1n,2n
 15.1 to 13.5 dB, against 0.5 dB allowed. The 10 ohm damping resistor of the decoupling sat in the loop of the
 tank's RF current (Ld, vdd, decoupling, ``vss_out``, C2, C1). We added 6.8 pF of undamped MIM from vdd to
 ``vss_out`` for that current, and kept 41 pF behind 4.4 ohm, four times as much, to damp the lead resonance.
-The spread fell to 0.14 dB (16.32, 16.23 and 16.17 dB), and the gain rose by about 1.3 dB.
+The spread fell to 0.14 dB (16.37, 16.29 and 16.23 dB at 2.14 GHz with the present input), and the gain
+rose by about 1.3 dB.
 
 The lower loss out of band took mu to 0.994 near 4.6 GHz at fast_cold. M1's source junction to the substrate,
 tied to ``vss_out``, coupled the output ground into the input loop. M1 now has its own p-well, tied to

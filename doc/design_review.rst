@@ -25,8 +25,8 @@ Findings
      - Two returns, ``vss_in`` (Ls, input pad, bias, cascode gate bypass) and ``vss_out`` (core substrate,
        decoupling, output tap), each with 0.5 nH and 0.1 ohm in every bench.
      - Row ``mu`` at every corner. Planted fault ``tap_on_input_ground`` (output tap on ``vss_in``) must fail
-       it, and does (mu 0.44 to 0.46 near 3 GHz). Recorded run of the sp bench at tt with the ground leads at
-       0.5 and 1 nH (``--at l_ground=0.5n,1n``): mu 1.044 and 0.957. The 1 nH case is a listed miss.
+       it, and does (mu 0.05 to 0.11 near 2.4 to 2.7 GHz). Recorded run of the sp bench at tt with the ground leads at
+       0.5 and 1 nH (``--at l_ground=0.5n,1n``): mu 1.044 and 0.950. The 1 nH case is a listed miss.
    * - DR2
      - The 1 nH supply lead with 20 pF of decoupling resonates near 1.1 GHz with a Q of 14, and through M2's gate
        and Cgd the input resistance turns negative there.
@@ -36,7 +36,7 @@ Findings
        bypassed locally.
      - The sp bench prints mu over 0.3 to 6 GHz with its frequency and the peak of abs(Z) at the chip's vdd,
        at every corner. Recorded sweep of the supply lead at tt (``--at l_supply=0.5n,1n,2n``): in-band S21
-       of 16.32, 16.23 and 16.17 dB, mu at least 1.040, gain peak at 2.135 to 2.15 GHz.
+       of 16.37, 16.29 and 16.23 dB at 2.14 GHz, mu at least 1.040, gain peak at 2.14 to 2.15 GHz.
    * - DR3
      - ngspice-45's ``temp=`` on a resistor puts its noise at 317 K for a 290 K source, so F - 1 reads 8.5% low.
      - high

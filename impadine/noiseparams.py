@@ -65,6 +65,7 @@ class Measurement:
     mim_present: float  # capacitance of the MIM now in lna_padcap
     mim_area_root: float  # square root of the kit's MIM capacitance per um^2
     mim_offset: float  # um that the kit adds to each side of a MIM
+    core_admittance: complex = None  # input of the bare core at the pad, loaded by 50 ohm
 
 
 # CORNER
@@ -166,6 +167,14 @@ rshunt_probe shunt_probe shunt_pad {PROBE_OHM:g} noisy=0
 xshunt_pad shunt_pad shunt_vss_in lna_padcap
 xshunt_bias shunt_iref shunt_en shunt_pad shunt_vdd shunt_vss_in lna_bias
 
+* BARE CORE INPUT
+vamp_probe amp_probe 0 dc {pad_dc:.10g} ac 1
+ramp_probe amp_probe amp_pad {PROBE_OHM:g} noisy=0
+ramp_load amp_out 0 50 noisy=0
+vamp_supply amp_vdd_supply 0 {{vdd}}
+xamp_board 0 0 amp_vdd_supply amp_vdd amp_vss_in amp_vss_out lna_board
+xamp amp_pad amp_out amp_vdd amp_vss_in amp_vss_out lna_amp
+
 * BOARD SERIES NETWORK
 * The far end is grounded, so Lg's loss makes noise at the corner temperature as in the noise bench.
 vboard_probe board_probe 0 dc 0 ac 1
@@ -198,7 +207,7 @@ def sweep_lines(sources, source="core_source", output="core_out"):
 
 def one_port_lines():
     lines = ["ac lin 1 2.14g 2.14g"]
-    for name, vector in (("shunt", "v(shunt_pad)"), ("board", "v(board_src)"), ("padcap", "-i(vpadcap)"),
+    for name, vector in (("shunt", "v(shunt_pad)"), ("core_input", "v(amp_pad)"), ("board", "v(board_src)"), ("padcap", "-i(vpadcap)"),
                          ("mim_small", "-i(vmim_small)"), ("mim_large", "-i(vmim_large)")):
         lines += [f"let {name}_real = real({vector})", f"let {name}_imag = imag({vector})",
                   f"print {name}_real", f"print {name}_imag"]
@@ -211,7 +220,7 @@ def one_port_lines():
     return lines
 
 
-MEASURED_NAMES = [f"{name}_{part}" for name in ("shunt", "board", "padcap", "mim_small", "mim_large")
+MEASURED_NAMES = [f"{name}_{part}" for name in ("shunt", "core_input", "board", "padcap", "mim_small", "mim_large")
                   for part in ("real", "imag")] + ["shunt_onoise", "board_onoise", "pad_estimate", "lg_value",
                                                     "lg_resistance"]
 
@@ -315,6 +324,9 @@ def interpret(figures, corner, sources=CORE_SOURCES):
     admittance = (1 / transfer - 1) / PROBE_OHM
     noise_conductance = figures["shunt_onoise"] ** 2 * abs(admittance + 1 / PROBE_OHM) ** 2 / NOISE_POWER
 
+    transfer = complex(figures["core_input_real"], figures["core_input_imag"])
+    core_admittance = (1 / transfer - 1) / PROBE_OHM
+
     # board: v(src) = Z / (Z + R), and its noise voltage works into Z + R
     transfer = complex(figures["board_real"], figures["board_imag"])
     impedance = PROBE_OHM * transfer / (1 - transfer)
@@ -330,7 +342,7 @@ def interpret(figures, corner, sources=CORE_SOURCES):
 
     return Measurement(core_noise, admittance, noise_conductance, impedance, noise_resistance,
                        figures["lg_value"], figures["lg_resistance"], figures["padcap_imag"] / OMEGA - pad_estimate,
-                       area_root, roots[0] / area_root - MIM_SIDES[0])
+                       area_root, roots[0] / area_root - MIM_SIDES[0], core_admittance)
 
 
 # TRANSFORM
@@ -360,7 +372,43 @@ def input_noise(measurement, added_capacitance=0.0, lg=None):
     return twoport.behind(board, twoport.behind(shunt, measurement.core_noise))
 
 
+def input_impedance(measurement, added_capacitance=0.0, lg=None):
+    """Impedance that the 50 ohm source sees: the board network, then the pad shunt and the bare core."""
+    if measurement.core_admittance is None:
+        raise MeasurementError("the bare core's input admittance was not measured")
+    board, shunt = front_networks(measurement, added_capacitance, lg)
+    return board[0][0, 1] + 1 / (shunt[0][1, 0] + measurement.core_admittance)
+
+
+def reflection_db(impedance):
+    return 20 * math.log10(max(abs((impedance - twoport.Z0) / (impedance + twoport.Z0)), 1e-15))
+
+
 # DESIGN
+
+def solve(error, start, iterations=50):
+    """Newton steps on two unknowns (fF, nH) until error, in mS or ohms, is below 1e-9."""
+    x = np.array(start, dtype=float)
+    for _ in range(iterations):
+        residual = error(x)
+        if np.max(np.abs(residual)) < 1e-9:
+            return x
+        jacobian = np.column_stack([(error(x + step) - error(x - step)) / 2e-3 for step in np.eye(2) * 1e-3])
+        x = x - np.linalg.solve(jacobian, residual)
+    raise MeasurementError(f"the design did not converge in {iterations} steps")
+
+
+def power_match(measurement):
+    """(added pad capacitance, Lg) that make the input impedance 50 ohms, the match that S11 asks for."""
+    def error(x):
+        impedance = input_impedance(measurement, x[0] * 1e-15, x[1] * 1e-9) - twoport.Z0
+        return np.array([impedance.real, impedance.imag])
+
+    x = solve(error, [0.0, measurement.lg * 1e9])
+    if not x[1] > 0:
+        raise MeasurementError(f"the power match needs Lg = {x[1]:.3g} nH")
+    return x[0] * 1e-15, x[1] * 1e-9
+
 
 def design(measurement, target=1 / twoport.Z0, iterations=50):
     """(added pad capacitance, Lg) that put Yopt of the whole input at target, as in Pienkowski, section 6.3.3."""
@@ -381,15 +429,7 @@ def design(measurement, target=1 / twoport.Z0, iterations=50):
         yopt = twoport.parameters(input_noise(measurement, x[0] * 1e-15, x[1] * 1e-9))[2]
         return np.array([yopt.real - target.real, yopt.imag - target.imag]) * 1e3
 
-    x = np.array([start_capacitance * 1e15, start_lg * 1e9])
-    for _ in range(iterations):
-        residual = error(x)
-        if np.max(np.abs(residual)) < 1e-9:
-            break
-        jacobian = np.column_stack([(error(x + step) - error(x - step)) / 2e-3 for step in np.eye(2) * 1e-3])
-        x = x - np.linalg.solve(jacobian, residual)
-    else:
-        raise MeasurementError(f"the design did not converge in {iterations} steps")
+    x = solve(error, [start_capacitance * 1e15, start_lg * 1e9], iterations)
     if not x[1] > 0:
         raise MeasurementError(f"the design needs Lg = {x[1]:.3g} nH")
     return x[0] * 1e-15, x[1] * 1e-9
@@ -415,14 +455,30 @@ def figures(measurement, nf_bench_db):
         "nf_predicted_db": nf_predicted_db,
         "nf_bench_db": nf_bench_db,
         "nf_error_db": abs(nf_predicted_db - nf_bench_db),
+        "s11_predicted_db": reflection_db(input_impedance(measurement)),
     }
 
 
 def design_figures(measurement, corner):
+    rn_core = twoport.parameters(measurement.core_noise)[1]
+    match = {}
+    if measurement.core_admittance is not None:
+        added, lg = power_match(measurement)
+        noise = input_noise(measurement, added, lg)
+        zopt = 1 / twoport.parameters(noise)[2]
+        match_mim = measurement.mim_present + added
+        if not match_mim > 0:
+            raise MeasurementError(f"the match needs {-added * 1e15:.1f} fF less, more than the present MIM gives")
+        match = {"match_pad_capacitance_ff": (measurement.shunt_admittance.imag / OMEGA + added) * 1e15,
+                 "match_mim_side_um": math.sqrt(match_mim) / measurement.mim_area_root - measurement.mim_offset,
+                 "match_lg_nh": lg * 1e9, "match_rn_ratio": twoport.parameters(noise)[1] / rn_core,
+                 "match_zopt_real_ohm": zopt.real, "match_zopt_imag_ohm": zopt.imag,
+                 "match_nf_db": twoport.decibels(twoport.noise_factor(noise, 1 / twoport.Z0))}
     added, lg = design(measurement)
     noise = input_noise(measurement, added, lg)
-    rn_core = twoport.parameters(measurement.core_noise)[1]
     rn_in = twoport.parameters(noise)[1]
+    if measurement.core_admittance is not None:
+        match["design_s11_db"] = reflection_db(input_impedance(measurement, added, lg))
     mim = measurement.mim_present + added
     if not mim > 0:
         raise MeasurementError(f"the pad needs {-added * 1e15:.1f} fF less, more than the present MIM gives")
@@ -439,7 +495,7 @@ def design_figures(measurement, corner):
         "bias_capacitance_ff": (pad - pad_estimate - mim) * 1e15,
         "design_mim_ff": mim * 1e15,
         "design_mim_side_um": math.sqrt(mim) / measurement.mim_area_root - measurement.mim_offset,
-    }
+    } | match
 
 
 def main(arguments=None):
@@ -449,7 +505,8 @@ def main(arguments=None):
                     "and the board network, and compare the predicted noise figure with the noise bench. Without "
                     "options it runs as signoff's command bench and reads " + ", ".join(ENVIRONMENT) + ".")
     parser.add_argument("--design", metavar="RUN_FOLDER",
-                        help="pick the pad capacitance and Lg that put Yopt of the whole input at 50 ohms, from a "
+                        help="pick the pad capacitance and Lg that put Yopt of the whole input at 50 ohms (design_*), "
+                             "and those that make the input impedance 50 ohms (match_*), each with the other's figure, from a "
                              "finished run of this bench (for example build/signoff/impadine.sim.noiseparams/spec/"
                              "noiseparams/tt after 'signoff sim signoff/impadine.toml noiseparams --corner tt'). "
                              "Its header.spice and cells.spice are used, and the decks go to RUN_FOLDER/design.")

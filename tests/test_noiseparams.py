@@ -98,22 +98,22 @@ def test_source_without_resistance_fails():
 
 def test_recorded_log_parses():
     figures = recorded_figures()
-    assert figures["core_inoise_3"] == 1.4320048841e-09
+    assert figures["core_inoise_3"] == 1.3931119213e-09
     assert figures["lg_value"] == 1.3e-08
 
 
-@pytest.mark.parametrize("garbled", ["core_inoise_3 = 1.4320048841e-09x", "core_inoise_3 = nan",
-                                     "core_inoise_3 = 1.4320048841e-09,0.0000000000e+00", "core_inoise_3 = ",
-                                     "core_inoise_3 = 1.43200Warning: singular matrix\n48841e-09",
-                                     "core_inoise_3 = 1.4320048841e-09\ncore_inoise_3 = 1.4320048841e-09",
-                                     "core_inoise = 1.4320048841e-09", ""])
+@pytest.mark.parametrize("garbled", ["core_inoise_3 = 1.3931119213e-09x", "core_inoise_3 = nan",
+                                     "core_inoise_3 = 1.3931119213e-09,0.0000000000e+00", "core_inoise_3 = ",
+                                     "core_inoise_3 = 1.39311Warning: singular matrix\n19213e-09",
+                                     "core_inoise_3 = 1.3931119213e-09\ncore_inoise_3 = 1.3931119213e-09",
+                                     "core_inoise = 1.3931119213e-09", ""])
 def test_garbled_or_missing_log_line_fails(garbled):
     with pytest.raises(MeasurementError):
-        recorded_figures(recorded_text("core_inoise_3 = 1.4320048841e-09", garbled))
+        recorded_figures(recorded_text("core_inoise_3 = 1.3931119213e-09", garbled))
 
 
 def test_wrong_but_readable_point_fails_the_fit():
-    text = recorded_text("core_inoise_3 = 1.4320048841e-09", "core_inoise_3 = 1.4820048841e-09")
+    text = recorded_text("core_inoise_3 = 1.3931119213e-09", "core_inoise_3 = 1.4431119213e-09")
     with pytest.raises(twoport.NoiseFitError):
         noiseparams.interpret(recorded_figures(text), corner())
 
@@ -143,6 +143,9 @@ def synthetic_figures(sources, celsius=27.0, pad_scale=1.0):
     transfer = (1 / probe) / (1 / probe + shunt)
     figures |= {"shunt_real": transfer.real, "shunt_imag": transfer.imag,
                 "shunt_onoise": math.sqrt(shunt_noise * noiseparams.NOISE_POWER) / abs(shunt + 1 / probe)}
+    core_input = 4e-4 + 2.6e-3j
+    transfer = (1 / probe) / (1 / probe + core_input)
+    figures |= {"core_input_real": transfer.real, "core_input_imag": transfer.imag}
     board = complex(5.8, 175.0)
     transfer = board / (board + probe)
     board_noise = board.real * (celsius + 273.15) / twoport.T0
@@ -163,6 +166,7 @@ def test_interpret_known_networks():
     assert found.shunt_admittance == pytest.approx(2e-5 + 1.6e-3j, rel=1e-9)
     assert found.shunt_noise_conductance == pytest.approx(3e-5, rel=1e-9)
     assert found.board_impedance == pytest.approx(complex(5.8, 175.0), rel=1e-9)
+    assert found.core_admittance == pytest.approx(4e-4 + 2.6e-3j, rel=1e-9)
     assert found.mim_present == pytest.approx(40e-15, rel=1e-9)
     assert (found.mim_area_root ** 2, found.mim_offset) == pytest.approx((2e-15, 0.15), rel=1e-9)
 
@@ -176,14 +180,15 @@ def test_interpret_does_not_depend_on_source_order():
 
 
 def test_recorded_run_known_answer():
-    # Recorded at tt on the schematic, where the noise bench gave 1.37548 dB.
+    # Recorded at tt on the schematic with a 47 fF pad MIM and Lg of 13 nH, where the noise bench gave 1.3183 dB.
     measurement = noiseparams.interpret(recorded_figures(), corner())
-    found = noiseparams.figures(measurement, 1.37548)
-    assert found["fmin_db"] == pytest.approx(0.80313, abs=1e-4)
-    assert found["rn_core_ohm"] == pytest.approx(45.544, abs=1e-2)
-    assert found["rn_in_ohm"] == pytest.approx(11.108, abs=1e-2)
-    assert found["nf_predicted_db"] == pytest.approx(1.3357, abs=1e-4)
-    assert (found["zopt_in_real_ohm"], found["zopt_in_imag_ohm"]) == pytest.approx((80.314, -14.485), abs=1e-2)
+    found = noiseparams.figures(measurement, 1.3183)
+    assert found["fmin_db"] == pytest.approx(0.73867, abs=1e-4)
+    assert found["rn_core_ohm"] == pytest.approx(39.631, abs=1e-2)
+    assert found["rn_in_ohm"] == pytest.approx(11.073, abs=1e-2)
+    assert found["nf_predicted_db"] == pytest.approx(1.2769, abs=1e-4)
+    assert (found["zopt_in_real_ohm"], found["zopt_in_imag_ohm"]) == pytest.approx((84.345, -17.635), abs=1e-2)
+    assert found["s11_predicted_db"] == pytest.approx(-28.78, abs=1e-2)
 
 
 @pytest.mark.parametrize("celsius, pad_scale", [(85.0, 1.0), (27.0, 1.15)])
@@ -199,7 +204,8 @@ def measurement(loss=1.0, yopt=CORE[2]):
     board = complex(5.8 * loss, OMEGA * 13e-9 - 1 / (OMEGA * 22e-12))
     return noiseparams.Measurement(
         twoport.matrix_from_parameters(CORE[0], CORE[1], yopt), 7e-6 * loss + 1j * OMEGA * 130e-15, 7e-6 * loss,
-        board, board.real * 300.15 / twoport.T0, 13e-9, 5.8 * loss, 40e-15, math.sqrt(2e-15), 0.15)
+        board, board.real * 300.15 / twoport.T0, 13e-9, 5.8 * loss, 40e-15, math.sqrt(2e-15), 0.15,
+        1 / complex(90, -320))
 
 
 def test_design_puts_yopt_at_50_ohm():
@@ -222,6 +228,25 @@ def test_lossless_design_scales_rn_by_d():
 def test_design_refuses_gopt_above_20_ms():
     with pytest.raises(MeasurementError, match="Gopt"):
         noiseparams.design(measurement(yopt=complex(30e-3, -4.5e-3)))
+
+
+def test_power_match_gives_50_ohm():
+    found = measurement()
+    added, lg = noiseparams.power_match(found)
+    assert noiseparams.input_impedance(found, added, lg) == pytest.approx(50, abs=1e-8)
+    assert lg > 0
+
+
+def test_power_match_known_answer():
+    # Lossless board and shunt in front of a core of 1 / (90 - j320) ohm: the pad needs G / (G^2 + B^2) = 50 ohm,
+    # so B = sqrt(G / 50 - G^2), and Lg cancels the remaining reactance less the 22 pF DC block's.
+    found = measurement(loss=1e-12)
+    added, lg = noiseparams.power_match(found)
+    core = 1 / complex(90, -320)
+    susceptance = math.sqrt(core.real / 50 - core.real ** 2)
+    assert 130e-15 + added == pytest.approx((susceptance - core.imag) / OMEGA, rel=1e-6)
+    reactance = (1 / complex(core.real, susceptance)).imag
+    assert OMEGA * lg - 1 / (OMEGA * 22e-12) == pytest.approx(-reactance, rel=1e-6)
 
 
 def test_design_mim_size():

@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {INPUT PAD CAPACITANCE} -200 -300 0 0 0.5 0.5 {}
-T {MIM and pad estimate together set the shunt C that the noise match picks} -200 -260 0 0 0.3 0.3 {}
+T {MIM and pad estimate together set the shunt C that the noise-parameter script picks} -200 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -180 0 0 {name=p1 lab=pad}
 C {iopin.sym} -160 -140 0 0 {name=p2 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_mim
-W=4.5
-L=4.5
+W=3.6
+L=3.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {47 fF, tops up the pad to the match value} 30 -40 0 0 0.25 0.25 {}
+T {31 fF: with the pad and lna_bias, the 118 fF that the power match picks} 30 -40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {capa.sym} 200 0 0 0 {name=C_pad
