@@ -82,8 +82,10 @@ echo "mu_margin = $&mu_margin"
 echo "f_mu_margin_ghz = $&f_mu_margin_ghz"
 
 * SUPPLY IMPEDANCE
+* Read below the band only, where the lead resonates with the decoupling; above it abs(Z) is the lead's own
+* reactance, which only grows.
 alter iprobe acmag = 1
-ac dec 100 10meg 10g
+ac dec 100 10meg 2.11g
 let zvdd = mag(v(vdd))
 let z_vdd_peak_ohm = vecmax(zvdd)
 let index = 0

@@ -66,3 +66,7 @@ Benches
 
 ngspice-45 stops with a segmentation fault on ``meas`` after an ``sp`` analysis. The sp bench takes its
 figures with vector functions and loops over the sweep instead.
+
+The sp bench first took the peak of abs(Z) at vdd up to 10 GHz, where it is only the lead's own reactance
+(25 ohm at 10 GHz at every corner), so it could never show the lead resonance. It now reads up to 2.11 GHz
+and finds the damped resonance: 5.2 ohm at 0.61 GHz at tt, 4.6 to 6.2 ohm at the other corners.

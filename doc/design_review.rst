@@ -34,8 +34,8 @@ Findings
      - Decoupling of 41 pF behind 4.4 ohm, near sqrt(L/C), beside 6.8 pF undamped for the tank's RF
        current (see S3), and M2's gate on its own node, fed from vdd through 20 kohm of res_high_po and
        bypassed locally.
-     - The sp bench prints mu over 0.3 to 6 GHz with its frequency and the peak of abs(Z) at the chip's vdd,
-       at every corner. Recorded sweep of the supply lead at tt (``--at l_supply=0.5n,1n,2n``): in-band S21
+     - The sp bench prints mu over 0.3 to 6 GHz with its frequency and the peak of abs(Z) at the chip's vdd
+       below the band, at every corner (4.6 to 6.2 ohm near 0.6 GHz on the schematic, ``sp``). Recorded sweep of the supply lead at tt (``--at l_supply=0.5n,1n,2n``): in-band S21
        of 16.37, 16.29 and 16.23 dB at 2.14 GHz, mu at least 1.040, gain peak at 2.14 to 2.15 GHz.
    * - DR3
      - ngspice-45's ``temp=`` on a resistor puts its noise at 317 K for a 290 K source, so F - 1 reads 8.5% low.

@@ -60,7 +60,7 @@ The noise-parameter script gives, at tt: Fmin of the bare core 0.74 dB with Rn o
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sp` | .sp from 10 MHz to 10 GHz, 61 points in band | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd |
+| `sp` | .sp from 10 MHz to 10 GHz, 61 points in band | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd below the band |
 | `noise` | .noise at 2.14 GHz, source at 290 K by `dtemp`, noiseless load | nf_2g14_db, rbias_share_db |
 | `noise_check` | the noise bench's source and formula on a matched 6 dB attenuator at the corner temperature | check_error_db |
 | `supply` | transient, en rising after 200 ns with a 1 ns edge, ten bias time constants | idd_ma, idd_off_ua, settle_us |
