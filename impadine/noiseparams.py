@@ -164,8 +164,8 @@ vshunt_enable shunt_en_drive 0 {{vdd}}
 rshunt_enable shunt_en_drive shunt_en 1k
 vshunt_probe shunt_probe 0 dc {pad_dc:.10g} ac 1
 rshunt_probe shunt_probe shunt_pad {PROBE_OHM:g} noisy=0
-xshunt_pad shunt_pad shunt_vss_in lna_padcap
-xshunt_bias shunt_iref shunt_en shunt_pad shunt_vdd shunt_vss_in lna_bias
+xshunt_pad shunt_pad shunt_vss_in shunt_vss_out lna_padcap
+xshunt_bias shunt_iref shunt_en shunt_pad shunt_vdd shunt_vss_in shunt_vss_out lna_bias
 
 * BARE CORE INPUT
 vamp_probe amp_probe 0 dc {pad_dc:.10g} ac 1
@@ -183,7 +183,7 @@ xboard_series board_src 0 0 board_vdd board_vss_in board_vss_out lna_board
 
 * PAD CAPACITORS ALONE
 vpadcap padcap 0 dc 0 ac 1
-xpadcap padcap 0 lna_padcap
+xpadcap padcap 0 0 lna_padcap
 vmim_small mim_small 0 dc 0 ac 1
 xmim_small mim_small 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDES[0]:g} l={MIM_SIDES[0]:g}
 vmim_large mim_large 0 dc 0 ac 1

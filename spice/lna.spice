@@ -22,7 +22,7 @@ xout d rfout vss_out lna_outmatch
 
 * WHOLE CIRCUIT
 .subckt lna rfin rfout iref en vdd vss_in vss_out
-xpad rfin vss_in lna_padcap
-xbias iref en rfin vdd vss_in lna_bias
+xpad rfin vss_in vss_out lna_padcap
+xbias iref en rfin vdd vss_in vss_out lna_bias
 xamp rfin rfout vdd vss_in vss_out lna_amp
 .ends

@@ -10,6 +10,7 @@ C {iopin.sym} -360 -440 0 0 {name=p2 lab=en}
 C {iopin.sym} -360 -400 0 0 {name=p3 lab=vg}
 C {iopin.sym} -360 -360 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -360 -320 0 0 {name=p5 lab=vss}
+C {iopin.sym} -360 -280 0 0 {name=p6 lab=sub}
 T {PRE-MIRROR} -400 -220 0 0 0.4 0.4 {}
 T {long channel for ratio accuracy; 1:1 in nmos, then 1:4 in pmos} -400 -185 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mn_ref
@@ -184,7 +185,7 @@ mult=1}
 T {150 kohm: under 0.05 dB of noise at the pad} 1030 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1000 170 0 0 {name=l35 lab=vrep}
 C {lab_pin.sym} 1000 230 0 0 {name=l36 lab=vg}
-C {lab_pin.sym} 980 200 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 980 200 0 0 {name=l37 lab=sub}
 T {ENABLE INVERTER} -400 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 300 0 0 {name=Minv_p
 W=1

@@ -23,5 +23,8 @@ T {vdd} -55 14.0 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vss dir=inout}
 L 4 80 0.0 60 0.0 {}
 T {vss} 55 -6.0 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=sub dir=inout}
+L 4 80 20.0 60 20.0 {}
+T {sub} 55 14.0 0 1 0.2 0.2 {}
 T {@symname} -50 -60.0 0 0 0.25 0.25 {}
 T {@name} -50 45.0 0 0 0.2 0.2 {}

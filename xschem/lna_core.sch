@@ -73,12 +73,15 @@ moved the gate and took mu below 1 near 4.4 GHz at fast_cold}  520 -170 0 0 0.25
 C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2_bypass}
 C {lab_pin.sym} 480 -130 0 0 {name=l13 lab=vss_in}
 C {sky130_fd_pr/res_generic_po.sym} 700 -220 0 0 {name=R_cas_damp
-W=1
-L=2.1
+W=4
+L=6.1
 model=res_generic_po
 spiceprefix=X
-mult=1}
-T {100 ohm: damps the gate and the ground leads, without it mu fell to 0 near 13 GHz} 740 -240 0 0 0.25 0.25 {}
+mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
+r="'2*sw_rcp1/11'"}
+T {100 ohm with its 11 contacts at each end: damps the gate and the ground leads,
+without it mu fell to 0 near 13 GHz} 740 -240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 700 -250 0 0 {name=l26 lab=g2}
 C {lab_pin.sym} 700 -190 0 0 {name=l27 lab=g2_bypass}
 T {SUPPLY DECOUPLING} 400 -60 0 0 0.4 0.4 {}
@@ -101,14 +104,30 @@ C {lab_pin.sym} 800 70 0 0 {name=l29 lab=vss_out}
 C {lab_pin.sym} 480 10 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 480 70 0 0 {name=l15 lab=vdec}
 C {sky130_fd_pr/res_generic_po.sym} 480 180 0 0 {name=R_dec
-W=18
+W=44
 L=1.65
 model=res_generic_po
 spiceprefix=X
-mult=1}
-T {4.4 ohm, near sqrt(L/C) of the 1 nH lead and 48 pF: damps the resonance near 0.7 GHz} 520 170 0 0 0.25 0.25 {}
+mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
+r="'2*sw_rcp1/129'"}
+T {4.1 ohm with its 129 contacts at each end, near sqrt(L/C) of the 1 nH lead and 48 pF:
+damps the resonance near 0.7 GHz} 520 170 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 150 0 0 {name=l16 lab=vdec}
 C {lab_pin.sym} 480 210 0 0 {name=l17 lab=vss_out}
+T {GROUND DAMPING} 400 280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_generic_po.sym} 480 400 0 0 {name=R_gnd
+W=4
+L=6.1
+model=res_generic_po
+spiceprefix=X
+mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
+r="'2*sw_rcp1/11'"}
+T {100 ohm across the two grounds: damps the loop of both ground leads with the pad shield
+and well capacitance, which took mu to 0.60 near 8.9 GHz at fast_cold} 520 380 0 0 0.25 0.25 {}
+C {lab_pin.sym} 480 370 0 0 {name=l30 lab=vss_in}
+C {lab_pin.sym} 480 430 0 0 {name=l31 lab=vss_out}
 T {WIRE LOADS} -300 260 0 0 0.4 0.4 {}
 T {estimates until the cell is drawn} -300 300 0 0 0.25 0.25 {}
 C {capa.sym} -200 400 0 0 {name=C_wire_g
@@ -131,3 +150,8 @@ m=1
 value=15f}
 C {lab_pin.sym} 220 370 0 0 {name=l24 lab=s}
 C {lab_pin.sym} 220 430 0 0 {name=l25 lab=vss_out}
+C {capa.sym} 360 400 0 0 {name=C_wire_well
+m=1
+value=60f}
+C {lab_pin.sym} 360 370 0 0 {name=l32 lab=vss_in}
+C {lab_pin.sym} 360 430 0 0 {name=l33 lab=vdd}

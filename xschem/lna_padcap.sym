@@ -7,12 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20.0 60 20.0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=pad dir=inout}
-L 4 -80 0.0 -60 0.0 {}
-T {pad} -55 -6.0 0 0 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=vss dir=inout}
-L 4 80 0.0 60 0.0 {}
-T {vss} 55 -6.0 0 1 0.2 0.2 {}
-T {@symname} -50 -40.0 0 0 0.25 0.25 {}
-T {@name} -50 25.0 0 0 0.2 0.2 {}
+B 4 -60 -30.0 60 30.0 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=pad dir=inout}
+L 4 -80 -10.0 -60 -10.0 {}
+T {pad} -55 -16.0 0 0 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
+L 4 80 -10.0 60 -10.0 {}
+T {vss} 55 -16.0 0 1 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=sub dir=inout}
+L 4 80 10.0 60 10.0 {}
+T {sub} 55 4.0 0 1 0.2 0.2 {}
+T {@symname} -50 -50.0 0 0 0.25 0.25 {}
+T {@name} -50 35.0 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ from pathlib import Path
 
 CELLS = {
     "lna_core": {"left": ["g", "s", "vss_in"], "right": ["d", "vdd", "vss_out"], "order": ["g", "s", "d", "vdd", "vss_in", "vss_out"]},
-    "lna_bias": {"left": ["iref", "en", "vdd"], "right": ["vg", "vss"], "order": ["iref", "en", "vg", "vdd", "vss"]},
-    "lna_padcap": {"left": ["pad"], "right": ["vss"], "order": ["pad", "vss"]},
+    "lna_bias": {"left": ["iref", "en", "vdd"], "right": ["vg", "vss", "sub"], "order": ["iref", "en", "vg", "vdd", "vss", "sub"]},
+    "lna_padcap": {"left": ["pad"], "right": ["vss", "sub"], "order": ["pad", "vss", "sub"]},
     "lna_outmatch": {"left": ["d"], "right": ["out", "vss"], "order": ["d", "out", "vss"]},
 }
 
