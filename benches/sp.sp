@@ -17,6 +17,14 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 * PROBE ON THE CHIP SUPPLY
 iprobe 0 vdd dc 0 ac 0
 
+* COUPLING MARGIN
+* Couplings between the chip's grounds beyond the estimates in the cells, open in every row. The recorded
+* coupling runs set them with --at.
+.param c_grounds_extra=1e-24 c_well_extra=1e-24 r_join=1e12
+c_grounds_extra vss_in vss_out {c_grounds_extra}
+c_well_extra vss_in vdd {c_well_extra}
+r_join vss_in vss_out {r_join}
+
 * DEVICE UNDER TEST
 xlna rfin rfout iref en vdd vss_in vss_out lna
 
@@ -62,6 +70,16 @@ let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
 let mu_min = vecmin(mu)
 echo "mu_min = $&mu_min"
+let index = 0
+let f_mu_min = 0
+while index < length(mu)
+  if mu[index] <= mu_min
+    let f_mu_min = frequency[index]
+  end
+  let index = index + 1
+end
+let f_mu_min_ghz = f_mu_min / 1e9
+echo "f_mu_min_ghz = $&f_mu_min_ghz"
 let margin = 1e9
 let f_margin = 0
 let index = 0
