@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists layout extract typical test clean
+.PHONY: all setup netlists layout extract typical crossings coupling test clean
 
 all: setup netlists extract typical
 
@@ -48,6 +48,37 @@ typical: netlists extract
 	@for bench in sp noise noise_check supply function noiseparams; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# RECORDS
+# Runs too long or too wide for CI. Each writes a table under records/, failures too. signoff sim exits
+# with 1 where a row is missed, which the table shows, and the table fails where a figure is missing.
+
+CROSSING_BENCHES := sp noise supply
+COUPLING_CASES := none c_grounds_extra=180f,c_well_extra=60f r_join=100 r_join=10 r_join=1 l_ground=1n
+
+crossings: netlists extract
+	@mkdir -p build/records
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  rm -f build/signoff/crossings.sim.$$bench/spec/values.csv; \
+	  signoff sim records/crossings.toml $$bench --samples 0 || [ $$? = 1 ]; \
+	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/records/crossings_$$bench.csv; \
+	done
+	python3 -m impadine.records records/crossings.toml s21,s11,nf,mu,idd \
+	  --title "Written by make crossings from signoff sim records/crossings.toml, benches $(CROSSING_BENCHES)." \
+	  $(CROSSING_BENCHES:%=--values - build/records/crossings_%.csv) > records/crossings.md
+
+# Each case is one signoff sim run of the sp bench at every corner, with its parameters set by --at.
+coupling: netlists extract
+	@mkdir -p build/records
+	@set -e; for case in $(COUPLING_CASES); do \
+	  at=""; [ $$case = none ] || at="--at $$(echo $$case | sed 's/,/ --at /g')"; \
+	  rm -f build/signoff/coupling.sim.sp/spec/values.csv; \
+	  signoff sim records/coupling.toml sp --samples 0 $$at || [ $$? = 1 ]; \
+	  cp build/signoff/coupling.sim.sp/spec/values.csv build/records/coupling_$$case.csv; \
+	done
+	python3 -m impadine.records records/coupling.toml mu,mu_floor,s21,s11 \
+	  --title "Written by make coupling from signoff sim records/coupling.toml sp, one run a case." \
+	  $(COUPLING_CASES:%=--values - build/records/coupling_%.csv) > records/coupling.md
 
 test:
 	python3 -m pytest -q tests

@@ -32,9 +32,9 @@ let factor = inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf_2g14_db = 10 * log10(factor)
 echo "nf_2g14_db = $&nf_2g14_db"
 
-* SHARE OF R_BIAS
-let rbias_fraction = (onoise_r.xlna.xbias.xr_bias.rbody^2 + onoise_r.xlna.xbias.xr_bias.rhead^2) / onoise_spectrum^2
-let rbias_share_db = -10 * log10(1 - rbias_fraction)
-echo "rbias_share_db = $&rbias_share_db"
+* DEVICE DENSITIES
+* Extraction renumbers R_bias, so impadine.noiseshare finds it in this record by its kind.
+set filetype=ascii
+write noise_vectors.raw
 .endc
 .end
