@@ -5,7 +5,7 @@ DRAWN := lna_core lna_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/subckt/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice
 CONFIG := signoff/impadine.toml
 
 .PHONY: all setup netlists layout extract typical crossings coupling test clean
@@ -43,6 +43,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
 	signoff extract signoff/$*.toml $*
 	@test -s $@
+
+# The capacitance-only extraction keeps a poly resistor's body alone, so the heads go back on.
+build/extracted/%.heads.spice: build/extracted/%.spice build/netlist/%.spice
+	python3 -m impadine.heads $^ $@
 
 typical: netlists extract
 	@for bench in sp noise noise_check supply function noiseparams; do \

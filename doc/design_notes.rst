@@ -33,9 +33,51 @@ Stability
   with both leads, and cost 0.2 dB of noise figure (1.18 to 1.37 dB at tt).
 * mu over 0.3 to 6 GHz stayed at 1.02 near 0.3 GHz, where both ports are almost lossless. A 1 kohm leak from
   ``rfout`` to ``vss_out`` lifted the lowest mu to 1.08 to 1.12 for 0.2 dB of gain.
-* With both ground returns at 1 nH the present design gives mu of 0.950 near 5.9 GHz at tt
-  (``sp --corner tt --at l_ground=1n``). It is listed as a miss in ``signoff/pending``; the package must keep
-  the returns near 0.5 nH.
+* With both ground returns at 1 nH the design of that time gave mu of 0.950 near 5.9 GHz at tt
+  (``sp --corner tt --at l_ground=1n``). The section below has the figures of the present design.
+
+Couplings between the grounds
+-----------------------------
+
+The schematic first carried no coupling between ``vss_in`` and ``vss_out``. The input pad's met1 shield sits
+on ``vss_in`` over the substrate, which only ``vss_out`` taps, so it adds 178 fF between the grounds (80 um
+square, 165 fF of area and 13 fF of fringe from the kit's Magic coefficients). M1's p-well over deep n-well
+adds about 60 fF from ``vss_in`` to vdd. We put the shield into ``lna_padcap`` (scaled by ``pad_scale`` with
+the rest of the pad), and the well into the core's wire loads until the layout gave it. At the same time the
+two res_generic_po dampers got their contact resistance through the card's ``r`` parameter
+(``2*sw_rcp1/N`` for N contacts at each end), because the card has none of its own. The old 1 um damper of
+the cascode gate then read 245 ohm and the decoupling damper 10 ohm.
+
+With all three in the netlist mu fell to 0.976 near 8.1 GHz at tt and 0.60 near 8.9 GHz at fast_cold, and S21
+fell from 16.25 to 15.62 dB at tt (``sp`` on a scratch copy of the netlists). Both 0.5 nH ground leads and
+the coupling capacitance form a loop resonant near 9 GHz that nothing damped. We made three changes:
+
+* R_gnd, 100 ohm of res_generic_po (4 by 6.1 um with 11 contacts at each end), across the two grounds in
+  ``lna_core``. With the old dampers a bench resistor across the grounds gave mu of 1.07, 1.10, 1.10 and 1.08
+  at tt for 30, 50, 100 and 200 ohm. With the new ones, R_gnd at 50 ohm the drawn device's low corner took fast_cold to 1.043, under the 1.05 that the project
+  row ``mu_floor`` asks, so R_gnd stays at 100 ohm.
+* The cascode-gate damper is 4 by 6.1 um, 100 ohm with its 11 contacts at each end, as designed.
+* The decoupling damper is 44 by 1.65 um, 4.1 ohm with its 129 contacts at each end.
+
+mu is now 1.089 to 1.098 at the four corners and S21 16.52 dB at tt, on the schematic with its wire loads
+(``make coupling``, kept as ``records/coupling_schematic.md``). With twice the coupling (another 180 fF
+between the grounds and 60 fF to vdd) mu is 1.065 or more, and a further 100 ohm across the grounds gives
+1.073 or more.
+
+A resistive join of 10 ohm or 1 ohm across the grounds, which a shared substrate tap or package plane would
+make, takes mu to 0.87 to 0.94 near 4 to 4.7 GHz at every corner. We tried three changes against it, each on
+a scratch copy with ``sp`` at tt, slow_cold and fast_cold:
+
+* The output leak at 500 ohm instead of 1 kohm raised the lowest mu with a join by 0.013 to 0.018 and cost
+  0.11 to 0.17 dB of gain.
+* A snubber of 100 ohm and 0.1 pF from the drain to ``vss_out`` raised it by 0.05 to 0.06 (0.87 to 0.98) and
+  cost 0.45 to 2.7 dB of gain.
+* R_gnd at 50 ohm left the joined cases unchanged and took fast_cold without a join to 1.043.
+
+None brings a join of 10 ohm or less above 1, because the join puts the output's return current into the
+input's ground lead, the failure that split the grounds in the first place. Both joins are listed misses, so
+the layout must never tap the substrate from ``vss_in`` and the package must keep the returns apart. The
+1 nH ground leads stay a listed miss too: mu is 1.082 at tt but 0.924 at slow_cold and 0.865 at fast_cold.
 
 Supply decoupling
 -----------------

@@ -11,7 +11,8 @@ r_est a b {sw_rp1*finger_w/gate_l/(12*fingers) + sw_rcp1/(2*fingers) + strap}
 * The degenerated cascode from the pad inwards, without the pad's shunt elements.
 .subckt lna_amp pad rfout vdd vss_in vss_out
 .param f_center=2.14g q_onchip=8 ls_value=1n ld_value=5n
-xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.3
+* strap from the layout: M1's met1 and met2 straps fed from the cell's left edge, and one mcon at each finger end
+xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.67
 xcore g s d vdd vss_in vss_out lna_core
 ls s ls_loss {ls_value}
 rls ls_loss vss_in {6.2831853*f_center*ls_value/q_onchip}

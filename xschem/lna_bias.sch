@@ -223,20 +223,3 @@ C {lab_pin.sym} -280 410 0 0 {name=l42 lab=enb}
 C {lab_pin.sym} -320 440 0 0 {name=l43 lab=en}
 C {lab_pin.sym} -280 470 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} -280 440 0 0 {name=l45 lab=vss}
-T {WIRE LOADS} 200 200 0 0 0.4 0.4 {}
-T {estimates until the cell is drawn} 200 235 0 0 0.25 0.25 {}
-C {capa.sym} 200 320 0 0 {name=C_wire_vrep
-m=1
-value=20f}
-C {lab_pin.sym} 200 290 0 0 {name=l46 lab=vrep}
-C {lab_pin.sym} 200 350 0 0 {name=l47 lab=vss}
-C {capa.sym} 340 320 0 0 {name=C_wire_pg
-m=1
-value=10f}
-C {lab_pin.sym} 340 290 0 0 {name=l48 lab=pg}
-C {lab_pin.sym} 340 350 0 0 {name=l49 lab=vss}
-C {capa.sym} 480 320 0 0 {name=C_wire_vg
-m=1
-value=10f}
-C {lab_pin.sym} 480 290 0 0 {name=l50 lab=vg}
-C {lab_pin.sym} 480 350 0 0 {name=l51 lab=vss}

@@ -74,14 +74,14 @@ C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2_bypass}
 C {lab_pin.sym} 480 -130 0 0 {name=l13 lab=vss_in}
 C {sky130_fd_pr/res_generic_po.sym} 700 -220 0 0 {name=R_cas_damp
 W=4
-L=6.1
+L=2.3
 model=res_generic_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'2*sw_rcp1/11'"}
-T {100 ohm with its 11 contacts at each end: damps the gate and the ground leads,
-without it mu fell to 0 near 13 GHz} 740 -240 0 0 0.25 0.25 {}
+r="'2*(sw_rcp1/11 + sw_rp1*1.9/4)'"}
+T {100 ohm: damps the gate and the ground leads, without it mu fell to 0 near 13 GHz.
+r is the kit generator's heads, 11 contacts and 1.9 um of poly at each end, which the card lacks} 740 -240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 700 -250 0 0 {name=l26 lab=g2}
 C {lab_pin.sym} 700 -190 0 0 {name=l27 lab=g2_bypass}
 T {SUPPLY DECOUPLING} 400 -60 0 0 0.4 0.4 {}
@@ -110,48 +110,21 @@ model=res_generic_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'2*sw_rcp1/129'"}
-T {4.1 ohm with its 129 contacts at each end, near sqrt(L/C) of the 1 nH lead and 48 pF:
-damps the resonance near 0.7 GHz} 520 170 0 0 0.25 0.25 {}
+r="'2*(sw_rcp1/129 + sw_rp1*1.9/44)'"}
+T {8.2 ohm, 6.4 of it in the heads (129 contacts and 1.9 um of poly at each end): damps the
+resonance of the 1 nH lead with 48 pF near 0.7 GHz, where sqrt(L/C) is 4.6 ohm} 520 170 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 150 0 0 {name=l16 lab=vdec}
 C {lab_pin.sym} 480 210 0 0 {name=l17 lab=vss_out}
 T {GROUND DAMPING} 400 280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_generic_po.sym} 480 400 0 0 {name=R_gnd
 W=4
-L=6.1
+L=2.3
 model=res_generic_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'2*sw_rcp1/11'"}
+r="'2*(sw_rcp1/11 + sw_rp1*1.9/4)'"}
 T {100 ohm across the two grounds: damps the loop of both ground leads with the pad shield
 and well capacitance, which took mu to 0.60 near 8.9 GHz at fast_cold} 520 380 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 370 0 0 {name=l30 lab=vss_in}
 C {lab_pin.sym} 480 430 0 0 {name=l31 lab=vss_out}
-T {WIRE LOADS} -300 260 0 0 0.4 0.4 {}
-T {estimates until the cell is drawn} -300 300 0 0 0.25 0.25 {}
-C {capa.sym} -200 400 0 0 {name=C_wire_g
-m=1
-value=15f}
-C {lab_pin.sym} -200 370 0 0 {name=l18 lab=g}
-C {lab_pin.sym} -200 430 0 0 {name=l19 lab=vss_out}
-C {capa.sym} -60 400 0 0 {name=C_wire_d1
-m=1
-value=10f}
-C {lab_pin.sym} -60 370 0 0 {name=l20 lab=d1}
-C {lab_pin.sym} -60 430 0 0 {name=l21 lab=vss_out}
-C {capa.sym} 80 400 0 0 {name=C_wire_d
-m=1
-value=25f}
-C {lab_pin.sym} 80 370 0 0 {name=l22 lab=d}
-C {lab_pin.sym} 80 430 0 0 {name=l23 lab=vss_out}
-C {capa.sym} 220 400 0 0 {name=C_wire_s
-m=1
-value=15f}
-C {lab_pin.sym} 220 370 0 0 {name=l24 lab=s}
-C {lab_pin.sym} 220 430 0 0 {name=l25 lab=vss_out}
-C {capa.sym} 360 400 0 0 {name=C_wire_well
-m=1
-value=60f}
-C {lab_pin.sym} 360 370 0 0 {name=l32 lab=vss_in}
-C {lab_pin.sym} 360 430 0 0 {name=l33 lab=vdd}

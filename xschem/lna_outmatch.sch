@@ -10,21 +10,21 @@ C {iopin.sym} -160 -180 0 0 {name=p1 lab=d}
 C {iopin.sym} -160 -140 0 0 {name=p2 lab=out}
 C {iopin.sym} -160 -100 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
-W=25
-L=25
+W=24
+L=24
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.27 pF: with C2 and the drain, resonates Ld at 2.14 GHz} 30 -40 0 0 0.25 0.25 {}
+T {1.17 pF: with C2 and the drain, resonates Ld at 2.14 GHz} 30 -40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=d}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2
-W=29
-L=29
+W=27
+L=27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.73 pF, plus the pad: the tap ratio that matches the tank loss to 50 ohm} 30 160 0 0 0.25 0.25 {}
+T {1.48 pF, plus the pad: the tap ratio that matches the tank loss to 50 ohm} 30 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
 C {capa.sym} 300 200 0 0 {name=C_pad
