@@ -6,10 +6,11 @@ Impadine supply current with the enable low and high, and its settling after the
 * BIAS TIME CONSTANT
 * R_bias (res_high_po, 0.35 by 160 um, 0.326 um wide after the kit's width bias, plus one 720 ohm head)
 * charges the board DC block and about 0.4 pF of pad and M1 gate. The estimate follows the res corner
-* through the kit's sheet parameter, and 3% covers the resistor's temperature coefficient at 85 C.
-* It gives 3.7 us at typical, 1 to 3% above the time constant of rfin in simulation at every corner.
+* through the kit's sheet parameter. The factor of 1.2 covers the resistor's temperature coefficient at
+* 85 C and the drawn R_bias, four segments that the extraction gives as 180 kohm at typical against
+* 156 kohm for one 160 um resistor. It gives 4.3 us at typical.
 .param r_bias_est = {sw_sky130_fd_pr__res_high_po_rs*160.25/0.326 + 720}
-.param tau_bias = {1.03*r_bias_est*(c_block + 0.4p)}
+.param tau_bias = {1.2*r_bias_est*(c_block + 0.4p)}
 .param t_edge = 200n
 .param t_stop = {t_edge + 10*tau_bias}
 

@@ -410,6 +410,26 @@ def power_match(measurement):
     return x[0] * 1e-15, x[1] * 1e-9
 
 
+def lg_match(measurement, iterations=80):
+    """Lg that gives the least S11 with the present pad capacitance, by golden-section search over 0.3 to 3 times Lg."""
+    def reflection(lg):
+        impedance = input_impedance(measurement, 0.0, lg)
+        return abs((impedance - twoport.Z0) / (impedance + twoport.Z0))
+
+    low, high = 0.3 * measurement.lg, 3 * measurement.lg
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+        if reflection(inner_low) < reflection(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    lg = (low + high) / 2
+    if min(lg - 0.3 * measurement.lg, 3 * measurement.lg - lg) < 1e-3 * measurement.lg:
+        raise MeasurementError(f"the least S11 lies at the edge of the search, Lg = {lg * 1e9:.3g} nH")
+    return lg
+
+
 def design(measurement, target=1 / twoport.Z0, iterations=50):
     """(added pad capacitance, Lg) that put Yopt of the whole input at target, as in Pienkowski, section 6.3.3."""
     # Start from the lossless answer: the shunt C turns Yopt to G + jB with G / (G^2 + B^2) = 1 / target,
@@ -466,22 +486,24 @@ def design_figures(measurement, corner):
         added, lg = power_match(measurement)
         noise = input_noise(measurement, added, lg)
         zopt = 1 / twoport.parameters(noise)[2]
-        match_mim = measurement.mim_present + added
-        if not match_mim > 0:
-            raise MeasurementError(f"the match needs {-added * 1e15:.1f} fF less, more than the present MIM gives")
+        # A match MIM at or below zero means that the pad already holds more than the match wants, and the
+        # MIM can't give it back; the Lg-only pick below then keeps the present pad.
         match = {"match_pad_capacitance_ff": (measurement.shunt_admittance.imag / OMEGA + added) * 1e15,
-                 "match_mim_side_um": math.sqrt(match_mim) / measurement.mim_area_root - measurement.mim_offset,
+                 "match_mim_ff": (measurement.mim_present + added) * 1e15,
                  "match_lg_nh": lg * 1e9, "match_rn_ratio": twoport.parameters(noise)[1] / rn_core,
                  "match_zopt_real_ohm": zopt.real, "match_zopt_imag_ohm": zopt.imag,
                  "match_nf_db": twoport.decibels(twoport.noise_factor(noise, 1 / twoport.Z0))}
+        lg = lg_match(measurement)
+        noise = input_noise(measurement, 0.0, lg)
+        match |= {"lg_only_nh": lg * 1e9, "lg_only_s11_db": reflection_db(input_impedance(measurement, 0.0, lg)),
+                  "lg_only_rn_ratio": twoport.parameters(noise)[1] / rn_core,
+                  "lg_only_nf_db": twoport.decibels(twoport.noise_factor(noise, 1 / twoport.Z0))}
     added, lg = design(measurement)
     noise = input_noise(measurement, added, lg)
     rn_in = twoport.parameters(noise)[1]
     if measurement.core_admittance is not None:
         match["design_s11_db"] = reflection_db(input_impedance(measurement, added, lg))
     mim = measurement.mim_present + added
-    if not mim > 0:
-        raise MeasurementError(f"the pad needs {-added * 1e15:.1f} fF less, more than the present MIM gives")
     pad = measurement.shunt_admittance.imag / OMEGA + added
     pad_estimate = PAD_ESTIMATE * corner.pad_scale
     return {
@@ -494,8 +516,8 @@ def design_figures(measurement, corner):
         "pad_estimate_ff": pad_estimate * 1e15,
         "bias_capacitance_ff": (pad - pad_estimate - mim) * 1e15,
         "design_mim_ff": mim * 1e15,
-        "design_mim_side_um": math.sqrt(mim) / measurement.mim_area_root - measurement.mim_offset,
-    } | match
+    } | ({"design_mim_side_um": math.sqrt(mim) / measurement.mim_area_root - measurement.mim_offset} if mim > 0 else {}) \
+      | match
 
 
 def main(arguments=None):
@@ -528,7 +550,7 @@ def main(arguments=None):
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    if options.design:
+    if options.design and "design_mim_side_um" in results:
         print(f"A square cap_mim_m3_1 of {results['design_mim_side_um']:.2f} um ({results['design_mim_ff']:.1f} fF), "
               f"beside the {results['pad_estimate_ff']:.1f} fF pad estimate and {results['bias_capacitance_ff']:.1f} "
               f"fF from lna_bias, gives {results['design_pad_capacitance_ff']:.1f} fF at the pad.")

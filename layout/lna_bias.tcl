@@ -52,20 +52,29 @@ proc via3 {x0 y0 x1 y1} {
     rect via3 $x0 $y0 $x1 $y1
 }
 
-proc band {type x0 y0 x1 y1 half} {
-    rect $type [- $x0 $half] [- $y0 $half] [+ $x1 $half] [+ $y0 $half]
-    rect $type [- $x0 $half] [- $y1 $half] [+ $x1 $half] [+ $y1 $half]
-    rect $type [- $x0 $half] [- $y0 $half] [+ $x0 $half] [+ $y1 $half]
-    rect $type [- $x1 $half] [- $y0 $half] [+ $x1 $half] [+ $y1 $half]
+proc strip {type x0 y0 x1 y1 half} {
+    rect $type [- [min $x0 $x1] $half] [- [min $y0 $y1] $half] [+ [max $x0 $x1] $half] [+ [max $y0 $y1] $half]
 }
 
-# Tap ring on the centre line x0 y0 x1 y1, strapped on metal1
+# Tap along a path of centre points, strapped on metal1
+proc tap_path {tap contact points} {
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [+ $i 3]] x0 y0 x1 y1
+        strip $tap $x0 $y0 $x1 $y1 0.205
+        strip li $x0 $y0 $x1 $y1 0.165
+        strip $contact $x0 $y0 $x1 $y1 0.085
+        strip m1 $x0 $y0 $x1 $y1 0.145
+        strip mcon $x0 $y0 $x1 $y1 0.085
+    }
+}
+
 proc tap_ring {tap contact x0 y0 x1 y1} {
-    band $tap $x0 $y0 $x1 $y1 0.205
-    band li $x0 $y0 $x1 $y1 0.165
-    band $contact $x0 $y0 $x1 $y1 0.085
-    band m1 $x0 $y0 $x1 $y1 0.145
-    band mcon $x0 $y0 $x1 $y1 0.085
+    tap_path $tap $contact [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]
+}
+
+proc enlarge {box by} {
+    lassign $box x0 y0 x1 y1
+    return [list [- $x0 $by] [- $y0 $by] [+ $x1 $by] [+ $y1 $by]]
 }
 
 proc pin {name type x0 y0 x1 y1} {
@@ -74,25 +83,40 @@ proc pin {name type x0 y0 x1 y1} {
 }
 
 # FLOORPLAN
-# The nmos sit in one p-well over deep n-well on vss. Its n-well ring on vdd widens at the top into the
-# pmos row, and only the substrate ring on sub taps the p-substrate, under R_bias.
-set yp 37.0             ;# pmos row
-set yn 13.4             ;# nmos row
+# Only the nmos sit in the p-well over deep n-well on vss, right under the pmos row, and their n-well
+# ring on vdd merges into the pmos well. The junction of that p-well couples vss to vdd, so it is kept
+# as small as the nmos allow. C_filt and R_bias sit over the p-substrate, which only the substrate
+# ring on sub taps.
+set yp 30.0             ;# pmos row, clear of C_filt's top edge
+set yn [- $yp 6.95]     ;# nmos row, as close as the shared n-tap allows
 # The generator centres a device on its bounding box, so one with a single gate contact lands
 # shifted by half of the missing contact. These offsets put its diffusion back on the row.
 set single_n 0.155
 set single_p 0.18
 
 # WELLS AND TAPS
-rect dnwell 2.4 7.6 62.6 33.6
-rect nwell 2.0 7.2 63.0 9.2
-rect nwell 2.0 7.2 4.0 40.9
-rect nwell 61.0 7.2 63.0 40.9
-rect nwell 2.0 32.0 63.0 40.9
-rect pwell 4.0 9.2 61.0 32.0
-tap_ring psd psc 0.505 0.505 64.495 42.395
-tap_ring nsd nsc 3.105 8.405 62.205 40.205
-tap_ring psd psc 4.605 9.805 60.405 31.605
+# The rings around the p-well are at their minimum. The p-tap ring keeps one metal1 space from the
+# lane vias, and the n-well ring reaches 0.4 um out of the deep n-well and 1.03 um into it. The n-tap between the p-well
+# and the pmos row serves both, and the pmos well has no tap on its lower edge, so that edge sits
+# 0.18 um under the pmos diffusion.
+set ptap [list 5.16 [- $yn 3.415] 29.94 [+ $yn 3.415]]
+set hole [enlarge $ptap 0.335]      ;# p-well
+set deep [enlarge $hole 1.03]
+set ring [enlarge $deep 0.4]
+set ntap [list 3.105 [- $yn 4.135] 30.66 [+ $yn 4.135]]
+set ntap_top [+ $yp 2.84]
+set ntap_right 61.95
+set well [list [- [lindex $ntap 0] 0.385] [- $yp 2.18] [+ $ntap_right 0.385] [+ $ntap_top 0.385]]
+set substrate [list [- [lindex $well 0] 0.335] 0.505 [+ [lindex $well 2] 0.335] [+ [lindex $well 3] 0.335]]
+rect dnwell {*}$deep
+rect nwell [lindex $well 0] {*}[lrange $ring 1 3]
+rect nwell {*}$well
+rect pwell {*}$hole
+tap_ring psd psc {*}$substrate
+tap_ring psd psc {*}$ptap
+tap_ring nsd nsc {*}$ntap
+tap_path nsd nsc [list [lindex $ntap 0] [lindex $ntap 3] [lindex $ntap 0] $ntap_top \
+    $ntap_right $ntap_top $ntap_right [- $yp 1.795]]
 
 # PMOS MIRROR
 # 42 fingers: a dummy at each end on the end source, then 8 diode fingers on four drains spread
@@ -116,7 +140,7 @@ set first [+ $strip0 $pitch_p]
 set last [+ $strip0 [* 41 $pitch_p]]
 rect m1 [+ $first 0.165] [+ $yp 2.205] [- $last 0.165] [+ $yp 2.55]
 foreach {strip pad} [list $strip0 [- $first 0.165] [+ $last $pitch_p] [+ $last 0.165]] {
-    rect m1 [- $strip 0.115] [+ $yp 2.0] [+ $strip 0.115] 40.1
+    rect m1 [- $strip 0.115] [+ $yp 2.0] [+ $strip 0.115] $ntap_top
     rect m1 [min $strip $pad] [+ $yp 2.205] [max $strip $pad] [+ $yp 2.435]
 }
 rect m2 [- $strip0 0.25] [- $yp 1.8] [+ $last $pitch_p 0.25] [- $yp 0.3]
@@ -124,21 +148,23 @@ rect m2 $first [+ $yp 0.3] $last [+ $yp 1.8]
 rect m2 5.75 [+ $yp 2.205] [- $last 0.165] [+ $yp 2.55]
 
 # ENABLE PMOS
-# Gates are contacted below, toward the enable lane, and sources rise to the n-tap ring
+# Gates are contacted below, toward the enable lane, and sources rise to the n-tap ring. The lane
+# runs between the pmos and the shared n-tap, one metal1 space above its strap.
+set en_lane [- $yp 2.3]
 place [device pfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0] 4.2 [- $yp $single_p]
 place [device pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0] 5.7 [- $yp $single_p]
-rect m1 3.865 [+ $yp 0.5] 4.095 40.1
-rect m1 5.365 [+ $yp 1.0] 5.595 40.1
+rect m1 3.865 [+ $yp 0.5] 4.095 $ntap_top
+rect m1 5.365 [+ $yp 1.0] 5.595 $ntap_top
 via1 {*}[around 4.42 $yp 0.26 0.26] y
 rect m2 4.315 [- $yp 0.4] 4.55 [- $yp 0.1]
 via2 {*}[around 4.5 [- $yp 0.55] 0.28 0.28]
 rect m1 5.805 [+ $yp 1.0] 6.035 [+ $yp 2.55]
 via1 {*}[around 5.92 [+ $yp 2.38] 0.26 0.26]
 foreach {x pad} [list 4.2 [- $yp 0.705] 5.7 [- $yp 1.205]] {
-    rect m1 [- $x 0.145] 33.87 [+ $x 0.145] $pad
-    via1 {*}[around $x 34.05 0.26 0.26]
+    rect m1 [- $x 0.145] [- $en_lane 0.18] [+ $x 0.145] $pad
+    via1 {*}[around $x $en_lane 0.26 0.26]
 }
-rect m2 4.0 33.9 7.0 34.2
+rect m2 4.0 [- $en_lane 0.15] 7.0 [+ $en_lane 0.15]
 
 # NMOS PRE-MIRROR
 # Mn_ref on the outer fingers and Mn_mir on the inner two. The end strips are Mn_ref's drains, so the
@@ -227,18 +253,20 @@ rect m1 28.955 [- $yn 3.13] 29.245 [- $yn 1.16]
 via1 {*}[around 29.1 [- $yn 2.95] 0.26 0.26]
 
 # NMOS LANES
-rect m2 1.3 [+ $yn 2.8] 17.96 [+ $yn 3.1]
-rect m2 1.3 [+ $yn 2.16] [+ $xm 2.695] [+ $yn 2.55]
-rect m2 1.3 [- $yn 1.8] 56.0 [- $yn 0.3]
+# The ports sit on the substrate ring's left side
+set port_x [lindex $substrate 0]
+rect m2 $port_x [+ $yn 2.8] 17.96 [+ $yn 3.1]
+rect m2 $port_x [+ $yn 2.16] [+ $xm 2.695] [+ $yn 2.55]
+rect m2 $port_x [- $yn 1.8] 56.0 [- $yn 0.3]
 rect m2 4.3 [- $yn 3.1] 29.3 [- $yn 2.8]
 rect m2 [- $xr $rep_half 0.2] [+ $yn 1.16] 31.0 [+ $yn 1.6]
-via1 {*}[around 4.605 [- $yn 1.05] 0.26 1.2]
+via1 {*}[around [lindex $ptap 0] [- $yn 1.05] 0.26 1.2]
 
 # FILTER CAPACITOR
-# Over the empty p-well, so that its bottom plate on vss couples to its own well. Via2 must stay
-# 1.34 um from capm, so the vss bus meets the bottom plate on a tab beyond its right edge.
+# Over the p-substrate beside the deep n-well. Via2 must stay 1.34 um from capm, so the vss bus
+# meets the bottom plate on a tab beyond its right edge.
 set xc 43.37
-set yc 20.8
+set yc 17.2             ;# bottom plate clear of the vrep strap to R_bias
 place [device cap_mim_m3_1 w 20 l 20] $xc $yc
 rect m3 [+ $xc 10.9] [- $yn 1.8] [+ $xc 12.4] [- $yn 0.3]
 via2 {*}[around [+ $xc 11.8] [- $yn 1.05] 0.28 1.2]
@@ -246,7 +274,7 @@ rect m4 30.595 [- $yc 2.0] [- $xc 10.3] [+ $yc 2.0]
 
 # BIAS RESISTOR
 # Four 40 um segments in series over the p-substrate, both ends on the right
-set xb 24.5
+set xb 26.38
 set yb 3.95
 place [device res_high_po_0p35 w 0.35 l 40 nx 4 guard 0] $xb $yb 90
 proc segment {i} { global yb; return [+ $yb [* [- $i 1.5] 0.83]] }
@@ -276,18 +304,18 @@ rect m2 30.6 6.25 [+ $stub 0.2] 6.65
 rect m3 18.05 [+ $yn 0.7] 18.45 [+ $yp 2.55]
 via2 {*}[around 18.25 [+ $yp 2.378] 0.28 0.28]
 # en between the two enable lanes, enb from the inverter to the replica switch
-rect m3 6.6 [+ $yn 2.8] 7.0 34.2
+rect m3 6.6 [+ $yn 2.8] 7.0 [+ $en_lane 0.15]
 via2 {*}[around 6.8 [+ $yn 2.95] 0.28 0.28]
-via2 {*}[around 6.8 34.05 0.28 0.28]
+via2 {*}[around 6.8 $en_lane 0.28 0.28]
 rect m3 4.3 [- $yn 3.1] 4.7 [- $yp 0.3]
 via2 {*}[around 4.5 [- $yn 2.95] 0.28 0.28]
 
 # PORTS
-pin iref m2 1.3 [+ $yn 2.16] 2.0 [+ $yn 2.55]
-pin en m2 1.3 [+ $yn 2.8] 2.0 [+ $yn 3.1]
-pin vss m2 1.3 [- $yn 1.8] 2.0 [- $yn 0.3]
-pin vdd m1 30.0 40.06 34.0 40.35
-pin sub m1 0.36 20.0 0.65 24.0
+pin iref m2 $port_x [+ $yn 2.16] [+ $port_x 0.7] [+ $yn 2.55]
+pin en m2 $port_x [+ $yn 2.8] [+ $port_x 0.7] [+ $yn 3.1]
+pin vss m2 $port_x [- $yn 1.8] [+ $port_x 0.7] [- $yn 0.3]
+pin vdd m1 30.0 [- $ntap_top 0.145] 34.0 [+ $ntap_top 0.145]
+pin sub m1 [- $port_x 0.145] 20.0 [+ $port_x 0.145] 24.0
 pin vg m2 [- $stub 0.6] 1.3 [+ $stub 0.8] 1.9
 
 gds write lna_bias

@@ -249,6 +249,16 @@ def test_power_match_known_answer():
     assert OMEGA * lg - 1 / (OMEGA * 22e-12) == pytest.approx(-reactance, rel=1e-6)
 
 
+def test_lg_match_cancels_the_reactance_of_the_present_pad():
+    # Lossless board and shunt: with the pad fixed, |S11| is least where Lg, the 22 pF DC block and the pad's
+    # reactance sum to zero, whatever the real part.
+    found = measurement(loss=1e-12)
+    pad = 1 / (1j * OMEGA * 130e-15 + 1 / complex(90, -320))
+    lg = noiseparams.lg_match(found)
+    assert OMEGA * lg - 1 / (OMEGA * 22e-12) + pad.imag == pytest.approx(0, abs=1e-3)
+    assert lg == pytest.approx((1 / (OMEGA * 22e-12) - pad.imag) / OMEGA, rel=1e-6)
+
+
 def test_design_mim_size():
     found = noiseparams.design_figures(measurement(), corner())
     side, mim = found["design_mim_side_um"], found["design_mim_ff"] * 1e-15

@@ -7,6 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {written by xschem/symbols.py, which is to be edited instead} -60 -100 0 0 0.1 0.1 {hide=true}
 B 4 -60 -40.0 60 40.0 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=iref dir=inout}
 L 4 -80 -20.0 -60 -20.0 {}

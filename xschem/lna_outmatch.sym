@@ -7,6 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {written by xschem/symbols.py, which is to be edited instead} -60 -100 0 0 0.1 0.1 {hide=true}
 B 4 -60 -30.0 60 30.0 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=d dir=inout}
 L 4 -80 -10.0 -60 -10.0 {}

@@ -15,6 +15,7 @@ def symbol(cell):
     half = (20 * rows + 20) / 2
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             "T {written by xschem/symbols.py, which is to be edited instead} -60 -100 0 0 0.1 0.1 {hide=true}",
              f"B 4 -60 {-half} 60 {half} {{}}"]
     pins = [(name, -1, index) for index, name in enumerate(cell["left"])] + [(name, 1, index) for index, name in enumerate(cell["right"])]
     for name, side, index in sorted(pins, key=lambda pin: cell["order"].index(pin[0])):
