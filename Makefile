@@ -40,8 +40,13 @@ build/layout/%.gds: layout/%.tcl
 # Each drawn cell's configuration simulates the other drawn cell as its extracted netlist.
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
-	signoff extract signoff/$*.toml $*
+build/extracted/lna_bias.spice: build/layout/lna_bias.gds build/netlist/lna_bias.spice
+	signoff extract signoff/lna_bias.toml lna_bias
+	@test -s $@
+
+# lna_core's configuration simulates the netlist with heads, so Magic's own extraction is asked for without it.
+build/extracted/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core.spice
+	signoff extract -D heads= signoff/lna_core.toml lna_core
 	@test -s $@
 
 # The capacitance-only extraction keeps a poly resistor's body alone, so the heads go back on.

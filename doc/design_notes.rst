@@ -65,7 +65,7 @@ between the grounds and 60 fF to vdd) mu is 1.065 or more, and a further 100 ohm
 1.073 or more.
 
 A resistive join of 10 ohm or 1 ohm across the grounds, which a shared substrate tap or package plane would
-make, takes mu to 0.87 to 0.94 near 4 to 4.7 GHz at every corner. We tried three changes against it, each on
+make, took mu to 0.82 to 0.94 near 3.6 to 4.7 GHz at every corner on that schematic. We tried three changes against it, each on
 a scratch copy with ``sp`` at tt, slow_cold and fast_cold:
 
 * The output leak at 500 ohm instead of 1 kohm raised the lowest mu with a join by 0.013 to 0.018 and cost
@@ -77,7 +77,46 @@ a scratch copy with ``sp`` at tt, slow_cold and fast_cold:
 None brings a join of 10 ohm or less above 1, because the join puts the output's return current into the
 input's ground lead, the failure that split the grounds in the first place. Both joins are listed misses, so
 the layout must never tap the substrate from ``vss_in`` and the package must keep the returns apart. The
-1 nH ground leads stay a listed miss too: mu is 1.082 at tt but 0.924 at slow_cold and 0.865 at fast_cold.
+1 nH ground leads stay a listed miss too: mu was 1.082 at tt but 0.924 at slow_cold and 0.865 at fast_cold.
+The figures of both on the extracted cells are in ``records/coupling.md`` and ``signoff/pending``.
+
+Layout and extraction
+---------------------
+
+Every run named in this section simulates ``lna_core`` and ``lna_bias`` as extracted from their layouts.
+
+* The kit's Magic generator for res_generic_po puts each contact row 1.9 um of plain poly beyond the body,
+  so a drawn 4 by 6.1 um damper was 146 ohm where the schematic counted 100 (the contacts alone), and the
+  extraction gave 74 ohm (the body alone). The schematic's ``r`` now holds both parts of each head, and
+  ``make extract`` writes the same ``r`` onto the extracted resistors. R_gnd became 4 by 2.3 um for its
+  100 ohm. The decoupling damper stays 44 by 1.65 um, 8.2 ohm with its heads: the lead resonance peaks at
+  5.0 to 5.8 ohm, and a run at tt with the supply lead at 0.5 and 2 nH moved S21 at 2.14 GHz by 0.18 dB.
+* The first extraction of the core moved the output tank to 2.025 GHz at tt, gave S21 of 14.74 dB at tt and
+  S11 of -6.73 dB at slow_hot, and took the noise figure at tt from 1.33 to 1.79 dB (``sp`` and ``noise``). The
+  core's wiring puts 128 fF on the drain, 98 fF on the gate (39 fF of it to ``vss_in``) and 166 fF on M1's
+  drain node. We retuned the tap to C1 of 1.17 pF and C2 of 1.48 pF (24 and 27 um), and the design mode of
+  the noise-parameter script then found the exact power match out of reach (the pad already holds about
+  60 fF more than the match wants, and the MIM has only 31 fF to give back). Its Lg-only pick was 11.1 nH at tt,
+  and we took Lg of 11.2 nH for the best S11 over the corners.
+* The first layout of ``lna_bias`` placed the filter MIM over its p-well, so the p-well over deep n-well
+  gave 169 fF from ``vss_in`` to vdd and the n-wells 251 fF from vdd to ``vss_out``. With them mu fell to
+  1.029 near 7.1 GHz at fast_cold (``sp``), under the 1.05 of ``mu_floor``. R_gnd could not mend it: 54 to
+  69 ohm in all gave 1.04 at best. The second layout holds only the nmos in the deep n-well and puts the MIM
+  over the substrate, which leaves 33 fF and 80 fF, and mu came back to 1.11 at fast_cold.
+* With twice the estimated coupling (another 180 fF between the grounds and 60 fF to vdd) mu fell to 0.853
+  near 7 GHz at fast_cold (``make coupling``). R_gnd from 24 to 144 ohm in all gave 0.07 to 0.96, and a
+  snubber of 15 to 60 ohm with 0.5 to 4 pF across the grounds made even the nominal case worse (0.60 to
+  1.00 at fast_cold). A larger cascode-gate damper held it: at 146, 170 and 185 ohm twice the coupling gave
+  1.014, 1.058 and 1.078 at fast_cold, and at 200 ohm 1.094, but at 250 ohm the nominal case fell to 1.016
+  near 2.09 GHz, in the band. We took 170 ohm (4 by 8.1 um). It cost 0.16 dB of noise figure at tt and moved S11, so Lg was
+  picked again at 10.9 nH, beside the script's Lg-only pick of 10.56 nH at tt (-14.1 dB predicted).
+* The extraction gives R_bias, drawn as four 40 um segments of ``res_high_po_0p35``, as 180 kohm at tt
+  against 156 kohm for one 160 um resistor of the same card. The supply bench's run length now allows for
+  it. Its share in the noise figure rose from 0.010 to 0.022 dB at tt, because the segments' capacitance to
+  the substrate lowers its impedance at 2.14 GHz.
+* The noise bench read R_bias's noise from ``xlna.xbias.xr_bias``, a name that the extraction does not
+  keep, and its first run on the extracted bias failed at every corner. ``impadine/noiseshare.py`` now finds
+  the res_high_po of ``lna_bias`` by kind and fails unless they form one chain from ``vg``.
 
 Supply decoupling
 -----------------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second review of
-the plan and the requirements added case R2.1. Later findings from our own simulations are kept here too,
-because they changed the architecture (S1 to S4). Every finding has a test or a run, named below.
+the plan and the requirements added cases R2.1 to R2.3, and a review of the landed schematic before the
+layouts added R3.1 to R3.6. Later findings from our own simulations are kept here too, because they
+changed the architecture (S1 to S4). Every finding has a test or a run, named below.
 
 Findings
 --------
@@ -25,8 +26,9 @@ Findings
      - Two returns, ``vss_in`` (Ls, input pad, bias, cascode gate bypass) and ``vss_out`` (core substrate,
        decoupling, output tap), each with 0.5 nH and 0.1 ohm in every bench.
      - Row ``mu`` at every corner. Planted fault ``tap_on_input_ground`` (output tap on ``vss_in``) must fail
-       it, and does (mu 0.05 to 0.11 near 2.4 to 2.7 GHz). Recorded run of the sp bench at tt with the ground leads at
-       0.5 and 1 nH (``--at l_ground=0.5n,1n``): mu 1.044 and 0.950. The 1 nH case is a listed miss.
+       it, and does (mu 0.10 to 0.17 on the extracted cells). ``make coupling`` runs the sp bench with 1 nH
+       ground leads: mu 0.735 at fast_cold on the
+       extracted cells, a listed miss.
    * - DR2
      - The 1 nH supply lead with 20 pF of decoupling resonates near 1.1 GHz with a Q of 14, and through M2's gate
        and Cgd the input resistance turns negative there.
@@ -60,7 +62,8 @@ Findings
        crossings do not, and S11 reaches -6.3 to -7.7 dB there.
      - medium
      - Typical S11 target of -14 dB or lower. The crossings are run once outside CI.
-     - Not run yet. The crossings stand in the pending list.
+     - ``make crossings`` (``records/crossings.md``): every crossing meets every row on the extracted cells,
+       S11 at worst -11.8 dB at ff with cap high at 85 C.
    * - DR7
      - A 6% shift of the output tank costs 1.7 to 1.9 dB at the far band edge with a loaded Q of 5.
      - medium
@@ -84,10 +87,13 @@ Findings
      - The rows asked on extracted transistors are judged on schematics, because the configuration is of kind
        models and no step puts the extracted core and bias into the benches.
      - high
-     - Not built yet. When the core and bias are drawn, each gets a configuration of kind analog, and every
-       transistor bench of ``impadine.toml``, the model's power sweep included, must use the netlists
-       extracted from those layouts and fail if one is missing or older than its layout.
-     - Listed in ``signoff/pending`` until the layouts exist.
+     - ``signoff/lna_core.toml`` and ``signoff/lna_bias.toml`` are of kind analog, and ``impadine.toml``
+       gives both cells their layouts, so every transistor bench there, ``noiseparams`` too, simulates their
+       extractions. signoff extracts each run afresh from the layout, and each analog configuration includes
+       the other cell's netlist from ``make extract``, which make rebuilds when its layout is newer. The
+       model's power sweep must do the same once it exists.
+     - The run notes of ``signoff run signoff/impadine.toml``, which name ``lna_padcap`` and
+       ``lna_outmatch`` as the only cells simulated from their schematics.
    * - S1
      - With the cascode gate bypass on ``vss_out`` the tap current moved M2's gate, and mu fell to 0.96
        near 4.5 GHz at fast_cold.
@@ -114,3 +120,63 @@ Findings
      - M1 sits in its own p-well tied to ``vss_in``, to be drawn over deep n-well. The rest of the core taps
        the substrate to ``vss_out`` only.
      - Row ``mu`` at fast_cold, and the layout's LVS once it is drawn.
+   * - R2.2
+     - The core tapped the substrate to ``vss_out`` and the bias to ``vss_in``, micrometres apart in one
+       substrate, which joins the two grounds that stability needs apart. 10 ohm between them is 4.2 ohm of
+       transfer impedance at 3 GHz.
+     - high
+     - ``lna_bias`` gained a port ``sub``, tied to ``vss_out`` at the top level, whose ring is its only
+       substrate tap. All of its nmos sit in one p-well over deep n-well on ``vss``, as M1 does in the core.
+     - LVS of both drawn cells, the fault ``core_without_deep_nwell`` (caught by LVS, which finds
+       ``vss_in`` and ``vss_out`` shorted through the substrate), and ``make coupling`` with 10 and 1 ohm
+       across the grounds: mu 0.44 to 0.62 on the extracted cells, listed as misses.
+   * - R2.3
+     - One cubic fitted up to compression can report an IIP3 several dB too high for a device that expands
+       before it compresses.
+     - medium
+     - Not built yet. The model's cubic must be fitted at low powers only and fail on a large residual or
+       when halving the range moves IIP3 by more than 0.5 dB.
+     - Listed in ``signoff/pending`` (``cubic_fit_range``) with the model.
+   * - R3.1
+     - The pad shield's 180 fF from ``vss_in`` to the substrate and M1's 60 fF of well to vdd, both
+       lossless, took mu to 0.59 at tt and 0.04 at fast_cold near 8 to 9 GHz.
+     - high
+     - The shield is in ``lna_padcap`` and the wells come from the extraction. R_gnd of 100 ohm across the
+       grounds damps the loop of the two leads, the bias's deep n-well holds only its nmos (33 fF to vdd),
+       and the cascode-gate damper is 170 ohm so that twice the coupling holds.
+     - Rows ``mu`` and ``mu_floor`` (1.05) at every corner, 1.084 at worst on the extracted cells.
+       ``make coupling``: twice the coupling 1.041 at worst, 100 ohm across the grounds 1.062 at worst,
+       10 and 1 ohm listed as misses.
+   * - R3.2
+     - The res_generic_po card has no contact term and the extraction adds no resistance, so the 100 ohm
+       damper was 245 ohm in silicon and the 4.4 ohm one 10 ohm.
+     - high
+     - The card's ``r`` carries the heads that the kit's generator draws (the contacts and 1.9 um of poly at
+       each end, from ``sw_rcp1`` and ``sw_rp1``, so it follows the res corner), the dampers are sized with
+       it, and ``impadine/heads.py`` writes it onto the extracted core.
+     - ``tests/test_heads.py`` compares the schematic's heads with the drawn GDS and checks the netlist
+       that it writes. The core's netlist in ``signoff run`` carries them.
+   * - R3.3
+     - The noise bench probed R_bias as ``xlna.xbias.xr_bias``, which the extraction renumbers, so the rows
+       nf, rbias_noise, nf_agreement and rn_reduction would fail.
+     - high
+     - ``impadine/noiseshare.py`` finds R_bias as the res_high_po of ``lna_bias`` and fails unless they
+       form one chain from ``vg``. The extraction gives four segments.
+     - ``tests/test_noiseshare.py``, and row ``rbias_noise`` on the extracted bias (0.023 dB at worst).
+   * - R3.4
+     - Each analog configuration would judge its row beside the other drawn cell with no wiring at all.
+     - medium
+     - Each includes the other cell's extracted netlist from ``make extract``.
+     - The row of each analog configuration, ``nf`` with the drawn core and ``s11`` with the drawn bias.
+   * - R3.5
+     - Once the core is drawn, a fault patched into its schematic moves no figure.
+     - medium
+     - The circuit fault patches the top-level SPICE, and the layout fault patches the core's layout script
+       and draws it again.
+     - The faults check of ``impadine.toml`` (``tap_on_input_ground``, caught by ``mu``) and of
+       ``lna_core.toml`` (``core_without_deep_nwell``, caught by ``lvs``).
+   * - R3.6
+     - The model stands between rfin and rfout and needs the chip's own noise parameters there.
+     - medium
+     - Not built yet. The model bench will fit the pad shunt and the core at ``rfin``, without the board.
+     - Listed in ``signoff/pending`` with the model.

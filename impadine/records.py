@@ -66,38 +66,50 @@ def limit_text(low, high):
                         ([f"at most {high:g}"] if high is not None else []))
 
 
+def netlists(config):
+    """A line that names the cells simulated from their layouts and those simulated as schematics."""
+    settings = tomllib.loads(Path(config).read_text())
+    cells = settings.get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    if not cells:
+        raise RecordError(f"{config} lists no cells")
+    schematic = [cell for cell in cells if cell not in drawn]
+    parts = ([f"{' and '.join(drawn)} extracted from their layouts"] if drawn else []) + \
+            ([f"{' and '.join(schematic)} as schematics"] if schematic else [])
+    return "Netlists: " + ", ".join(parts) + "."
+
+
 def table(values, limits, rows):
     """Markdown: one line a place, one column a row, each cell marked where it misses its limit."""
     unknown = [row for row in rows if row not in limits]
     if unknown:
         raise RecordError(f"no limit for {', '.join(unknown)}")
     places, cells = [], {}
-    for where, row, value, netlist in values:
+    for where, row, value, _ in values:
         if row not in rows:
             continue
         if where not in places:
             places.append(where)
         if (where, row) in cells:
             raise RecordError(f"{row} at {where} appears twice")
-        cells[where, row] = (value, netlist)
+        cells[where, row] = value
     missing = [f"{row} at {where}" for where in places for row in rows if (where, row) not in cells]
     if not places or missing:
         raise RecordError(f"no figure for {', '.join(missing[:3]) or ', '.join(rows)}")
 
     lines = ["| Where | " + " | ".join(row + (f" ({limits[row][3]})" if limits[row][3] else "") for row in rows)
-             + " | Netlist |",
-             "|---" * (len(rows) + 2) + "|",
-             "| Limit | " + " | ".join(limit_text(*limits[row][1:3]) for row in rows) + " | |"]
+             + " |",
+             "|---" * (len(rows) + 1) + "|",
+             "| Limit | " + " | ".join(limit_text(*limits[row][1:3]) for row in rows) + " |"]
     misses = 0
     for where in places:
-        texts, netlists = [], set()
+        texts = []
         for row in rows:
-            value, netlist = cells[where, row]
-            netlists.add(netlist)
+            value = cells[where, row]
             ok = meets(value, limits[row][1], limits[row][2])
             misses += not ok
             texts.append(f"{value:.4g}" if ok else f"**{value:.4g} (missed)**")
-        lines.append(f"| {where} | " + " | ".join(texts) + f" | {', '.join(sorted(netlists))} |")
+        lines.append(f"| {where} | " + " | ".join(texts) + " |")
     return "\n".join(lines) + "\n", misses
 
 
@@ -114,10 +126,12 @@ def main(arguments=None):
         for case, path in options.values:
             values += read_values([path], "" if case == "-" else case)
         text, misses = table(values, read_limits(options.config), options.rows.split(","))
+        names = netlists(options.config)
     except RecordError as error:
         sys.exit(f"records: {error}")
     if options.title:
         print(options.title + "\n")
+    print(names + "\n")
     sys.stdout.write(text)
     print(f"\n{misses} of the cells miss their limit.")
 

@@ -56,8 +56,10 @@ proc label_port {name type x0 y0 x1 y1} {
 # DEVICES
 draw lna_core_finger sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0}
 draw lna_core_mim sky130_fd_pr__cap_mim_m3_1 {w 29 l 29}
-set res_l 2.3              ;# R_gnd and R_cas_damp: 28 ohm of body, 72 ohm of heads
+set res_l 2.3              ;# R_gnd: 28 ohm of body, 72 ohm of heads
+set damp_l 8.1             ;# R_cas_damp: 98 ohm of body, 72 ohm of heads
 draw lna_core_rpoly sky130_fd_pr__res_generic_po [list w 4 l $res_l guard 0]
+draw lna_core_rdamp sky130_fd_pr__res_generic_po [list w 4 l $damp_l guard 0]
 draw lna_core_rdec sky130_fd_pr__res_generic_po {w 44 l 1.65 guard 0}
 draw lna_core_rcas sky130_fd_pr__res_high_po_0p35 {w 0.35 l 21}
 
@@ -179,9 +181,10 @@ stack $tap_x0 $tap_y 1 4
 # The generic poly resistor's heads lie 0.05 to 2.1 beyond each end of its body
 set res_x 63.8
 set res_end [expr {$res_l / 2}]
+set damp_end [expr {$damp_l / 2}]
 set g2_y $row2
 place lna_core_rpoly $res_x 0 90
-place lna_core_rpoly $res_x $g2_y 90
+place lna_core_rdamp $res_x $g2_y 90
 set rcas_x 85.3
 place lna_core_rcas $rcas_x $g2_y 90
 
@@ -194,9 +197,9 @@ rect via1 [expr {$res_x - $res_end - 1.55}] -0.3 [expr {$res_x - $res_end - 0.55
 rect m1 [expr {$res_x + $res_end + 0.15}] $edge_bottom [expr {$res_x + $res_end + 1.95}] -1.9
 
 # g2 to R_cas_damp, and under it to R_cas
-rect m2 [expr {$last + 0.8}] [expr {$row2 - 3.2}] [expr {$res_x - $res_end - 0.15}] [expr {$row2 + 1.56}]
-rect via1 [expr {$res_x - $res_end - 1.55}] [expr {$g2_y - 1.5}] [expr {$res_x - $res_end - 0.55}] [expr {$g2_y + 1.5}]
-rect m2 [expr {$res_x - $res_end - 0.15}] [expr {$row2 - 3.2}] [expr {$rcas_x - 11.0}] [expr {$row2 - 2.4}]
+rect m2 [expr {$last + 0.8}] [expr {$row2 - 3.2}] [expr {$res_x - $damp_end - 0.15}] [expr {$row2 + 1.56}]
+rect via1 [expr {$res_x - $damp_end - 1.55}] [expr {$g2_y - 1.5}] [expr {$res_x - $damp_end - 0.55}] [expr {$g2_y + 1.5}]
+rect m2 [expr {$res_x - $damp_end - 0.15}] [expr {$row2 - 3.2}] [expr {$rcas_x - 11.0}] [expr {$row2 - 2.4}]
 rect m2 [expr {$rcas_x - 12.3}] [expr {$row2 - 3.2}] [expr {$rcas_x - 11.0}] [expr {$g2_y + 0.3}]
 rect m1 [expr {$rcas_x - 12.3}] [expr {$g2_y - 0.3}] [expr {$rcas_x - 10.4}] [expr {$g2_y + 0.3}]
 rect via1 [expr {$rcas_x - 12.1}] [expr {$g2_y - 0.13}] [expr {$rcas_x - 11.2}] [expr {$g2_y + 0.13}]
@@ -251,8 +254,8 @@ for {set row 0} {$row < 5} {incr row} {
 set cas_x [expr {$mim_x + 2 * $mim_dx}]
 set bank_y [expr {$mim_y - 14.305}]
 rect m4 [expr {$tap_x0 - 0.35}] $tap_y [expr {$tap_x0 + 0.35}] $bank_y
-stack [expr {$res_x + $res_end + 1.05}] [expr {$g2_y + 0.8}] 1 4
-rect m4 [expr {$res_x + $res_end + 0.55}] [expr {$g2_y + 0.8}] [expr {$res_x + $res_end + 1.55}] $bank_y
+stack [expr {$res_x + $damp_end + 1.05}] [expr {$g2_y + 0.8}] 1 4
+rect m4 [expr {$res_x + $damp_end + 0.55}] [expr {$g2_y + 0.8}] [expr {$res_x + $damp_end + 1.55}] $bank_y
 stack [expr {$rcas_x + 11.5}] $g2_y 1 4
 rect m4 [expr {$rcas_x + 11.0}] $g2_y [expr {$rcas_x + 12.0}] $bank_y
 rect m3 [expr {$res_x - $res_end - 1.95}] -0.6 [expr {$res_x - $res_end - 0.55}] [expr {$mim_y - 14.7}]

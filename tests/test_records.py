@@ -35,9 +35,9 @@ def test_cells_are_placed_and_misses_marked(tmp_path, limits):
     noise = write(tmp_path, "noise.csv", ["nf,slow_hot,4.5,dB,schematic", "nf,tt,1.3,dB,schematic"])
     text, misses = records.table(records.read_values([sp, noise]), limits, ["s21", "nf"])
     lines = text.splitlines()
-    assert lines[2] == "| Limit | at least 9 | at most 4 | |"
-    assert lines[3] == "| tt | 16.5 | 1.3 | schematic |"
-    assert lines[4] == "| slow_hot | **8.5 (missed)** | **4.5 (missed)** | schematic |"
+    assert lines[2] == "| Limit | at least 9 | at most 4 |"
+    assert lines[3] == "| tt | 16.5 | 1.3 |"
+    assert lines[4] == "| slow_hot | **8.5 (missed)** | **4.5 (missed)** |"
     assert misses == 2
 
 
@@ -78,3 +78,9 @@ def test_a_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(records.RecordError):
         records.read_values([path])
+
+
+def test_the_netlists_line_follows_the_layouts(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_text('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "b"\nlayout = "b.gds"\n' + CONFIG)
+    assert records.netlists(path) == "Netlists: b extracted from their layouts, a and c as schematics."

@@ -74,13 +74,14 @@ C {lab_pin.sym} 480 -190 0 0 {name=l12 lab=g2_bypass}
 C {lab_pin.sym} 480 -130 0 0 {name=l13 lab=vss_in}
 C {sky130_fd_pr/res_generic_po.sym} 700 -220 0 0 {name=R_cas_damp
 W=4
-L=2.3
+L=8.1
 model=res_generic_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
 r="'2*(sw_rcp1/11 + sw_rp1*1.9/4)'"}
-T {100 ohm: damps the gate and the ground leads, without it mu fell to 0 near 13 GHz.
+T {170 ohm: damps the gate and the ground leads, without it mu fell to 0 near 13 GHz. At 100 ohm
+twice the estimated coupling between the grounds took mu to 0.85 near 7 GHz at fast_cold.
 r is the kit generator's heads, 11 contacts and 1.9 um of poly at each end, which the card lacks} 740 -240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 700 -250 0 0 {name=l26 lab=g2}
 C {lab_pin.sym} 700 -190 0 0 {name=l27 lab=g2_bypass}

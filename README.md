@@ -1,67 +1,104 @@
 # Impadine
 
-Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, a pad-side MIM capacitor and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a quarter of the bare core's while the input stays power matched. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap.
+Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, a pad-side MIM capacitor and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a third of the bare core's while the input stays matched. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap.
 
 ```
         board                 |                              chip
                               |
  source --||--- Lg ---------- rfin --+-- Rg,est -- M1 gate               vdd --+-- Ld --+
- 50 ohm   22 pF  13.3 nH Q 30 |      |                                          |        |
+ 50 ohm   22 pF  10.9 nH Q 30 |      |                                          |        |
                               |  lna_padcap               lna_core      decoupling     d +-- C1 --+-- rfout --> band filter
                               |  MIM || pad estimate      M1 source                                |      50 ohm
                               |      |                       |                           lna_outmatch C2 || pad, 1 kohm
- iref 100 uA, en ------------>+-- lna_bias -- 150 kohm --> rfin   Ls -- vss_in                    |
-                              |                                                                 vss_out
+ iref 100 uA, en ------------>+-- lna_bias -- R_bias --> rfin     Ls -- vss_in -- R_gnd -- vss_out
 ```
 
 ## Blocks
 
 | Cell | Kind | Contents | Ports |
 |---|---|---|---|
-| `lna_core` | xschem | M1 and M2, nfet_01v8, 120 fingers of 2 um at L = 0.15 um. M1 in its own p-well on `vss_in`. M2's gate fed from vdd through 20 kohm and bypassed to `vss_in` by 3.4 pF behind 100 ohm. Supply decoupling of 6.8 pF plus 41 pF behind 4.4 ohm | `g s d vdd vss_in vss_out` |
-| `lna_bias` | xschem | nmos 1:1 and low-threshold pmos 1:4 pre-mirror on iref (L = 1 um), replica of 13 of M1's fingers at 400 uA, enable switches and inverter, 0.8 pF filter, R_bias of 150 kohm (res_high_po) to the pad | `iref en vg vdd vss` |
-| `lna_padcap` | xschem | 31 fF cap_mim_m3_1 beside the 75 fF pad estimate (scaled by `pad_scale`) | `pad vss` |
-| `lna_outmatch` | xschem | C1 of 1.27 pF in series, C2 of 1.73 pF to ground beside the 75 fF pad estimate, 1 kohm leak to ground | `d out vss` |
+| `lna_core` | xschem, drawn | M1 and M2, nfet_01v8, 120 fingers of 2 um at L = 0.15 um. M1 in its own p-well over deep n-well on `vss_in`. M2's gate fed from vdd through 20 kohm and bypassed to `vss_in` by 3.4 pF behind 170 ohm. Supply decoupling of 6.8 pF plus 41 pF behind 8.2 ohm. R_gnd of 100 ohm across the two grounds | `g s d vdd vss_in vss_out` |
+| `lna_bias` | xschem, drawn | nmos 1:1 and low-threshold pmos 1:4 pre-mirror on iref (L = 1 um), replica of 13 of M1's fingers at 400 uA, enable switches and inverter, 0.8 pF filter, R_bias (res_high_po, 0.35 by 160 um) to the pad. Every nmos sits in one p-well over deep n-well on `vss`, and only `sub` taps the substrate | `iref en vg vdd vss sub` |
+| `lna_padcap` | xschem | 31 fF cap_mim_m3_1 beside the 75 fF pad estimate, and the pad shield's 180 fF to the substrate (both scaled by `pad_scale`) | `pad vss sub` |
+| `lna_outmatch` | xschem | C1 of 1.17 pF in series, C2 of 1.48 pF to ground beside the 75 fF pad estimate, 1 kohm leak to ground | `d out vss` |
 | `lna_amp` | SPICE | gate-resistance estimate, `lna_core`, Ls of 1 nH and Ld of 5 nH (Q of 8 at 2.14 GHz), `lna_outmatch` | `pad rfout vdd vss_in vss_out` |
-| `lna` | SPICE | `lna_padcap`, `lna_bias` and `lna_amp` at the pad | `rfin rfout iref en vdd vss_in vss_out` |
+| `lna` | SPICE | `lna_padcap`, `lna_bias` and `lna_amp` at the pad, with the substrate ports of the pad and the bias on `vss_out` | `rfin rfout iref en vdd vss_in vss_out` |
 
 The top levels are in `spice/lna.spice` and the board network of every bench (DC block, Lg, 1 nH and 0.5 ohm supply lead, 0.5 nH and 0.1 ohm on each ground return) in `spice/board.spice`. The bench sources iref into the `iref` pin from the board supply. With `en` low the core and the mirror are off, and iref still flows into its diode.
 
+The three res_generic_po of the core carry the heads that the kit's Magic generator draws (one contact row and 1.9 um of poly at each end) in the card's `r` parameter, because the card models the body alone. A capacitance-only extraction keeps only w and l, so `make extract` writes the same `r` onto the extracted resistors (`impadine/heads.py`), and `tests/test_heads.py` checks the schematic's heads against the drawn ones.
+
+## Layout
+
+`lna_core` and `lna_bias` are drawn by `layout/lna_core.tcl` and `layout/lna_bias.tcl` with the kit's device generators in Magic (`make layout` writes `build/layout/`). Inductors and pads stay lumped models outside the cells.
+
+| Cell | Size | Area | Wiring capacitance | Run |
+|---|---|---|---|---|
+| `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | 3,395 fF | `signoff run signoff/lna_core.toml` |
+| `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | 286 fF | `signoff run signoff/lna_bias.toml` |
+
+- M1 and M2 are arrays of the same 2 um finger at a 0.44 um pitch, with a dummy at each end and gates strapped at both ends. M1's p-well sits over deep n-well on `vss_in`, ringed by an n-well on vdd, and a `vss_out` ring is the only tap of the substrate.
+- The replica in `lna_bias` repeats M1's finger, pitch, orientation, dummies and well. The two cells have no common layout and are placed side by side at the level above. The offset that their distance brings is not simulated.
+- The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd and by lossless capacitance: 29 fF in the core and 9 fF in the bias, beside the pad shield's 180 fF in `lna_padcap`, and 57 fF and 33 fF from `vss_in` to vdd through the two deep n-wells.
+- The gate-resistance estimate takes 0.67 ohm for the drawn gate straps.
+
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, from `signoff run signoff/impadine.toml`. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
+The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core` and `lna_bias` are simulated as extracted from their layouts and `lna_padcap` and `lna_outmatch` as schematics. signoff's own table calls such a run "schematic", because two leaves are. The schematic column is the same benches with every cell as its schematic, which no longer has wire loads (`signoff sim signoff/impadine.toml BENCH --schematic`). The input match and the output tap are tuned on the extracted core, so the schematic alone now misses S11. No model figure exists yet.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | 16.25 dB | 15.21 dB | 15.81 dB | 16.71 dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | | 15.05 dB (worst of all corners) | | |
-| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | 1.32 dB | 1.78 dB | 1.14 dB | 0.93 dB |
-| S11, highest in band | -7 dB max | -19.2 dB | -17.6 dB | -18.6 dB | -12.6 dB |
-| Supply current, vdd plus iref | 8.5 mA max at tt | 4.22 mA | | | |
-| Supply current spread, sigma over mean, 20 samples | stretch, no limit | 2.6% | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.044 | 1.041 | 1.041 | 1.046 |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | 16.28 dB | 15.36 dB | 15.94 dB | 16.87 dB |
-| IIP3 from the model | -12 dBm min | not built | | | |
-| Model gain against transistors | 0.5 dB max | not built | | | |
-| Input P1dB from the model | stretch -20 dBm at tt | not built | | | |
+| Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| S21, lowest in band | 9 dB min | extracted | 15.71 dB | 14.06 dB | 14.86 dB | 17.14 dB |
+| | | schematic | 15.38 dB | 14.85 dB | 15.41 dB | 15.75 dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 15.55 dB | 13.85 dB | 14.62 dB | 16.99 dB |
+| | | schematic | | 14.76 dB (worst of all corners) | | |
+| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | extracted | 1.63 dB | 2.24 dB | 1.43 dB | 1.10 dB |
+| | | schematic | 1.35 dB | 1.80 dB | 1.13 dB | 0.94 dB |
+| S11, highest in band | -7 dB max | extracted | -15.5 dB | -12.2 dB | -13.9 dB | -12.9 dB |
+| | | schematic | -6.7 dB | -8.5 dB | -8.1 dB | -5.1 dB |
+| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.22 mA | | | |
+| | | schematic | 4.22 mA | | | |
+| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.3% | | | |
+| | | schematic | 2.6% | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.103 | 1.084 | 1.089 | 1.112 |
+| | | schematic | 1.105 | 1.089 | 1.092 | 1.112 |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 15.81 dB | 14.26 dB | 15.05 dB | 17.24 dB |
+| | | schematic | 15.63 dB | 15.01 dB | 15.57 dB | 16.08 dB |
+| IIP3 from the model | -12 dBm min | | not built | | | |
+| Model gain against transistors | 0.5 dB max | | not built | | | |
+| Input P1dB from the model | stretch -20 dBm at tt | | not built | | | |
 
-The project's own rows, from the same run:
+mu is lowest near 4.4 to 4.9 GHz at every corner. The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`) and S11 with the drawn bias (`signoff/lna_bias.toml`), each with the other drawn cell as its extracted netlist. Both end `SIGNOFF PASS`.
+
+The project's own rows, from the same run on the extracted cells:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Noise-bench formula on a 6 dB attenuator | 0.02 dB max | 1.5e-6 dB | every corner |
-| Share of R_bias in the noise figure | 0.05 dB max | 0.015 dB | tt |
-| Predicted noise figure against the noise bench | 0.1 dB max | 0.058 dB | slow_hot |
-| Rn of the whole input over Rn of the bare core | 1 max | 0.36 | fast_cold |
+| Share of R_bias in the noise figure | 0.05 dB max | 0.023 dB | slow_hot |
+| Predicted noise figure against the noise bench | 0.1 dB max | 0.075 dB | slow_hot |
+| mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.084 | slow_hot |
+| Rn of the whole input over Rn of the bare core | 1 max | 0.42 | fast_cold |
 
-The noise-parameter script gives, at tt: Fmin of the bare core 0.74 dB with Rn of 39.6 ohm, and for the whole input Rn of 11.5 ohm and Zopt of 89 - j17 ohm. Its design mode picked the pad capacitance (118 fF) and Lg (13.3 nH) for the power match, which keeps Rn at 0.29 of the bare core's. The list of what is not met or not built is `signoff/pending`, which CI prints.
+The noise-parameter script gives, at tt on the extracted cells: Fmin of the bare core 1.10 dB with Rn of 38.6 ohm, and for the whole input Rn of 13.5 ohm and Zopt of 82 - j17 ohm. The extracted core raised Fmin from 0.84 dB on the schematic, mostly through 166 fF of wiring on M1's drain node. Its design mode now finds the exact power match out of reach, because the pad alone holds more than the 1 fF that it wants, and picks Lg alone at 10.56 nH for the present pad (S11 of -14.1 dB predicted at tt). We took 10.9 nH, which balances S11 between slow_hot and fast_cold. The list of what is not met or not built is `signoff/pending`, which CI prints.
+
+## Records
+
+Runs outside CI, each a make target that writes a table under `records/`, failures too. They take about a minute each.
+
+| Target | What it runs | Table |
+|---|---|---|
+| `make crossings` | sp, noise and supply at the corners that the locked set leaves out: ss with res and cap low and `pad_scale` 0.85, ff with res and cap high and `pad_scale` 1.15, each at -40 and 85 C, ff at 85 C and 1.7 V, and ss at -40 C and 1.9 V (`records/crossings.toml`) | `records/crossings.md` |
+| `make coupling` | sp at every corner with the coupling between the grounds doubled (another 180 fF between them and 60 fF to vdd), with 100, 10 and 1 ohm across them, and with 1 nH ground leads (`records/coupling.toml`) | `records/coupling.md` |
+
+On the extracted cells every crossing meets every row (S11 is -11.8 dB at worst, at ff, cap high and 85 C), and mu stays above 1.04 with twice the coupling. A join of 10 ohm or 1 ohm across the grounds and 1 nH ground leads take mu below 1, and stand as listed misses. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sp` | .sp from 10 MHz to 10 GHz, 61 points in band | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd below the band |
-| `noise` | .noise at 2.14 GHz, source at 290 K by `dtemp`, noiseless load | nf_2g14_db, rbias_share_db |
+| `sp` | .sp from 10 MHz to 10 GHz, 61 points in band | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min with its frequency, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd below the band |
+| `noise` | .noise at 2.14 GHz, source at 290 K by `dtemp`, noiseless load; R_bias found by its kind in either netlist (`impadine/noiseshare.py`) | nf_2g14_db, rbias_share_db |
 | `noise_check` | the noise bench's source and formula on a matched 6 dB attenuator at the corner temperature | check_error_db |
 | `supply` | transient, en rising after 200 ns with a 1 ns edge, ten bias time constants | idd_ma, idd_off_ua, settle_us |
 | `function` | transient of the whole circuit with a -30 dBm tone, gain by Fourier over whole cycles (`impadine/tone.py`) | gain_db |
@@ -69,20 +106,21 @@ The noise-parameter script gives, at tt: Fmin of the bare core 0.74 dB with Rn o
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today the run ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml` and `signoff/lna_bias.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
 ```
-make          # installs the Python packages, netlists the leaves and runs every bench at tt
+make          # installs the Python packages, netlists, draws and extracts, and runs every bench at tt
 .ci/run       # installs, builds, runs the Python tests and then signoff run on every configuration
 ```
 
-`make netlists` alone writes the leaf netlists to `build/netlist/`. `xschem/symbols.py` types out the leaf symbols, and the schematics are hand-written. While designing, one bench at one corner runs with `signoff sim signoff/impadine.toml BENCH --corner tt`.
+`make netlists` alone writes the leaf netlists to `build/netlist/`, `make layout` the two layouts to `build/layout/`, and `make extract` their extracted netlists to `build/extracted/`, which each drawn cell's configuration includes for the other. `xschem/symbols.py` types out the leaf symbols, and the schematics and layout scripts are hand-written. While designing, one bench at one corner runs with `signoff sim signoff/impadine.toml BENCH --corner tt`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: the design failures met on the way, with cause and fix.
+- `records/`: the tables of the recorded runs, each written by its make target.
 
 The design follows D. Pienkowski, "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals" (doctoral thesis, TU Berlin, 2004), chapter 5 for the noise correlation matrices and sections 6.3.3 and 6.3.4 for the pad capacitance with an off-chip inductor.
