@@ -27,8 +27,7 @@ Findings
        decoupling, output tap), each with 0.5 nH and 0.1 ohm in every bench.
      - Row ``mu`` at every corner. Planted fault ``tap_on_input_ground`` (output tap on ``vss_in``) must fail
        it, and does (mu 0.10 to 0.17 on the extracted cells). ``make coupling`` runs the sp bench with 1 nH
-       ground leads: mu 0.735 at fast_cold on the
-       extracted cells, a listed miss.
+       ground leads: mu 0.735 at fast_cold on the extracted cells, a listed miss.
    * - DR2
      - The 1 nH supply lead with 20 pF of decoupling resonates near 1.1 GHz with a Q of 14, and through M2's gate
        and Cgd the input resistance turns negative there.
