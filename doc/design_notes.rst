@@ -90,7 +90,8 @@ Every run named in this section simulates ``lna_core`` and ``lna_bias`` as extra
   extraction gave 74 ohm (the body alone). The schematic's ``r`` now holds both parts of each head, and
   ``make extract`` writes the same ``r`` onto the extracted resistors. R_gnd became 4 by 2.3 um for its
   100 ohm. The decoupling damper stays 44 by 1.65 um, 8.2 ohm with its heads: the lead resonance peaks at
-  5.0 to 5.8 ohm, and a run at tt with the supply lead at 0.5 and 2 nH moved S21 at 2.14 GHz by 0.18 dB.
+  5.0 to 5.8 ohm, and with the supply lead at 0.5, 1 and 2 nH S21 at 2.14 GHz is 15.91, 15.83 and
+  15.77 dB at tt, mu 1.086 or more (``sp --corner tt --at l_supply=0.5n,1n,2n``).
 * The first extraction of the core moved the output tank to 2.025 GHz at tt, gave S21 of 14.74 dB at tt and
   S11 of -6.73 dB at slow_hot, and took the noise figure at tt from 1.33 to 1.79 dB (``sp`` and ``noise``). The
   core's wiring puts 128 fF on the drain, 98 fF on the gate (39 fF of it to ``vss_in``) and 166 fF on M1's
