@@ -83,7 +83,8 @@ The figures of both on the extracted cells are in ``records/coupling.md`` and ``
 Layout and extraction
 ---------------------
 
-Every run named in this section simulates ``lna_core`` and ``lna_bias`` as extracted from their layouts.
+Every run in this section simulates ``lna_core`` and ``lna_bias`` as extracted from their layouts. The
+trials of a resistor value or a snubber edited a scratch copy of the extracted netlist, outside the project.
 
 * The kit's Magic generator for res_generic_po puts each contact row 1.9 um of plain poly beyond the body,
   so a drawn 4 by 6.1 um damper was 146 ohm where the schematic counted 100 (the contacts alone), and the
