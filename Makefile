@@ -8,9 +8,9 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists layout extract typical crossings coupling test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling datasheet budget two-tone test clean
 
-all: setup netlists extract typical
+all: setup netlists model extract typical
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,12 @@ build/netlist/subckt/%.spice: build/netlist/%.spice
 	@mkdir -p build/netlist/subckt
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout: $(LAYOUTS)
 
@@ -53,8 +59,8 @@ build/extracted/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core
 build/extracted/%.heads.spice: build/extracted/%.spice build/netlist/%.spice
 	python3 -m impadine.heads $^ $@
 
-typical: netlists extract
-	@for bench in sp noise noise_check supply function noiseparams; do \
+typical: netlists model extract
+	@for bench in sp noise noise_check supply function noiseparams model; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -88,6 +94,47 @@ coupling: netlists extract
 	python3 -m impadine.records records/coupling.toml mu,mu_floor,s21,s11 \
 	  --title "Written by make coupling from signoff sim records/coupling.toml sp, one run a case." \
 	  $(COUPLING_CASES:%=--values - build/records/coupling_%.csv) > records/coupling.md
+
+# Curves at the four corners on the drawn cells, then the plots. The compression and two-tone plots read the
+# model bench's runs at every corner and the two-tone record, so DATASHEET_PLOTS can leave them out.
+DATASHEET_PLOTS := sp,noise,compression,two_tone,layout
+CURVE_BENCHES := curves_sp curves_noise
+
+datasheet: netlists extract
+	@set -e; for bench in $(CURVE_BENCHES); do \
+	  rm -rf build/signoff/curves.sim.$$bench; \
+	  signoff sim records/curves.toml $$bench --samples 0 || [ $$? = 1 ]; \
+	done
+	python3 -m impadine.datasheet --out doc/plots --plots $(DATASHEET_PLOTS) \
+	  --model-corners tt,slow_hot,slow_cold,fast_cold
+
+# Each target runs the model bench into its own folder, so that another model run of $(CONFIG) in its
+# default folder neither blocks it nor is read by it. A model figure that the run does not leave fails the
+# budget, and is written into the two-tone record as missing.
+BUDGET_MODEL := build/signoff/budget.model
+BUDGET_CORNERS := tt slow_hot slow_cold fast_cold
+TWO_TONE_MODEL := build/signoff/two_tone.model
+TWO_TONE_RUNS := build/signoff/two_tone.sim.two_tone
+TWO_TONE_POWERS := -35,-30,-25
+TWO_TONE_STEPS := 64,128
+
+budget: netlists extract model
+	rm -rf $(BUDGET_MODEL)
+	signoff sim $(CONFIG) model --samples 0 -j 4 --out $(BUDGET_MODEL) || [ $$? = 1 ]
+	python3 -m impadine.budget records/budget.toml $(BUDGET_CORNERS:%=$(BUDGET_MODEL)/spec/model/%/model.json) \
+	  --title "Written by make budget from records/budget.toml and signoff sim $(CONFIG) model --samples 0." \
+	  --output records/budget.md
+
+# Every tone power runs at the bench's step and at half of it, and the record compares the two.
+two-tone: netlists extract model
+	rm -rf $(TWO_TONE_MODEL) $(TWO_TONE_RUNS)/spec/values.csv
+	signoff sim records/two_tone.toml two_tone --corner tt --at p_tone_dbm=$(TWO_TONE_POWERS) \
+	  --at steps_per_cycle=$(TWO_TONE_STEPS) -j 4 || [ $$? = 1 ]
+	signoff sim $(CONFIG) model --corner tt --out $(TWO_TONE_MODEL) || echo "two-tone: the model bench failed"
+	python3 -m impadine.twotone record $(TWO_TONE_RUNS)/spec/values.csv --powers=$(TWO_TONE_POWERS) \
+	  --steps=$(TWO_TONE_STEPS) --model $(TWO_TONE_MODEL)/spec/model/tt/model.json --config records/two_tone.toml \
+	  --title "Written by make two-tone from signoff sim records/two_tone.toml two_tone --corner tt at tone powers of $(TWO_TONE_POWERS) dBm, and signoff sim $(CONFIG) model --corner tt." \
+	  --output records/two_tone.md --csv build/records/two_tone.csv
 
 test:
 	python3 -m pytest -q tests

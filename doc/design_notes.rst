@@ -153,3 +153,50 @@ figures with vector functions and loops over the sweep instead.
 The sp bench first took the peak of abs(Z) at vdd up to 10 GHz, where it is only the lead's own reactance
 (25 ohm at 10 GHz at every corner), so it could never show the lead resonance. It now reads up to 2.11 GHz
 and finds the damped resonance: 5.2 ohm at 0.61 GHz at tt, 4.6 to 6.2 ohm at the other corners.
+
+Model
+-----
+
+Every run in this section is the ``model`` bench (``signoff sim signoff/impadine.toml model``) on the extracted
+core and bias.
+
+We first fitted the model's small-signal part to the chip's own S-parameters, from ``rfin`` to ``rfout``. The
+best fit missed S11 by up to 0.05 and S21 by 2%, and behind the board network its S21 at 2.14 GHz read
+15.60 dB against the transistors' 15.83 dB at tt. The chip's input is nearly reactive (32 - j145 ohm at
+2.14 GHz, abs(S11) of 0.9), and Lg tunes that reactance out, so an error of 0.01 in S11 moves the matched input
+impedance by about 3.5 ohm and the gain by about 0.3 dB. Weighting S11 more only moved the error into S21. The
+fit now takes the S-parameters through the board network, as the sp bench sees them, and the gain error at
+2.14 GHz is 0.05 to 0.09 dB at the four corners. Two terms were added to reach it: a series loss in the
+output inductor, for the slope of S22, and a first-order phase term on gm, for the slope of S21. The worst
+misfit over 1.9 to 2.4 GHz is still 7 to 11% of S21, at the band edges of the fit.
+
+The transistors compress smoothly from the lowest power, with no expansion at any corner. Their input P1dB
+lay 0.8 dB (tt) and 1.5 dB (fast_cold) below that of the fitted cubic alone, so the model's output limiter is
+fitted to it there. At slow_hot and slow_cold the cubic alone already compresses 0.1 to 0.15 dB earlier, and
+the limiter stays out.
+
+The first deck of the model's noise test set the source's ``dtemp`` from ``@rsource[temp]`` before any
+analysis and read a noise factor of 2.75 where the model's parameters give 1.717. With ``op`` run first it
+reads 1.7167, so every deck that sets ``dtemp`` this way runs ``op`` first.
+
+IIP3 is set at the output, where the drain current and voltage swing clip, so it moves little with the input.
+On scratch copies at tt, Ls of 0.1 nH or 1 pH, a Q of 80 on both on-chip inductors and Ls returned to
+``vss_out`` each raised the gain by 0.5 to 3.5 dB and left the model's IIP3 at -4.7 to -5.8 dBm. A reference
+current of 40 uA gave -4.9 dBm, but the transistors then compressed more slowly than the cubic above -16 dBm,
+and their input P1dB of -8.6 dBm lay 5.7 dB above the model's, beyond what the limiter can follow because it
+only compresses. The row ``model_p1db`` would catch such a design. No single slip of the top level or the
+undrawn leaves took IIP3 near -12 dBm, and a slip in a drawn cell changes its devices, so signoff refuses its
+extraction. The planted model fault is therefore one that the model's gain agreement catches
+(``output_pad_in_picofarads``): with the output pad estimate at 75 pF the output is nearly shorted, the
+transistors' S21 falls to -1.5 dB at tt, and the unilateral model misses it by 1.18 dB at 2.14 GHz (0.87 dB
+when its fit starts from the 76 pF that the tap then holds). That device does not compress by 0.1 dB up to
+-4 dBm, so its cubic fit is refused. The bench then prints the small-signal and noise figures alone, and the
+large-signal rows fail as unmeasured.
+
+The first cut of the fit took every power within 0.2 dB of the lowest power's gain, up to -20 dBm, at
+ngspice's default reltol. The local slope of the gain against power scattered by about 20% below -29 dBm,
+and the fit up to half the top power moved IIP3 by 0.2 to 0.36 dB, by 0.54 and 0.62 dB on two scratch
+copies with the grounds of ``lna_amp`` or ``lna_bias`` swapped, and by 0.6 dB at fast_cold with a 0.1 dB
+range. With reltol at 1e-4 in the sweep decks the scatter fell below 3% at the same run time, and the
+slope still rose by about 15% from -30 to -22 dBm, a real fifth-order term. The fit now stops at 0.1 dB,
+the sweep is denser below -20 dBm, and halving moves IIP3 by 0.08 to 0.30 dB at the four corners.

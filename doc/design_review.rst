@@ -133,9 +133,11 @@ Findings
      - One cubic fitted up to compression can report an IIP3 several dB too high for a device that expands
        before it compresses.
      - medium
-     - Not built yet. The model's cubic must be fitted at low powers only and fail on a large residual or
-       when halving the range moves IIP3 by more than 0.5 dB.
-     - Listed in ``signoff/pending`` (``cubic_fit_range``) with the model.
+     - The model bench fits the cubic to the complex gain only up to the last power within 0.1 dB of the
+       lowest power's gain, and refuses the fit when its worst misfit exceeds a tenth of the largest fitted
+       deviation or when the fit up to half that power moves IIP3 by more than 0.5 dB.
+     - ``tests/test_compression.py``: a gain that rises 0.07 dB and then falls must fail, as must a strong
+       fifth-order term. On the extracted cells the halving moved IIP3 by 0.08 to 0.30 dB (``model`` bench).
    * - R3.1
      - The pad shield's 180 fF from ``vss_in`` to the substrate and M1's 60 fF of well to vdd, both
        lossless, took mu to 0.59 at tt and 0.04 at fast_cold near 8 to 9 GHz.
@@ -172,10 +174,13 @@ Findings
      - medium
      - The circuit fault patches the top-level SPICE, and the layout fault patches the core's layout script
        and draws it again.
-     - The faults check of ``impadine.toml`` (``tap_on_input_ground``, caught by ``mu``) and of
+     - The faults check of ``impadine.toml`` (``tap_on_input_ground``, caught by ``mu``, and
+       ``output_pad_in_picofarads`` in the undrawn ``lna_outmatch``, caught by ``model_gain``) and of
        ``lna_core.toml`` (``core_without_deep_nwell``, caught by ``lvs``).
    * - R3.6
      - The model stands between rfin and rfout and needs the chip's own noise parameters there.
      - medium
-     - Not built yet. The model bench will fit the pad shunt and the core at ``rfin``, without the board.
-     - Listed in ``signoff/pending`` with the model.
+     - The model bench runs the noise-parameter functions itself and takes the pad shunt and the bare core
+       at ``rfin``, without the board network, whose loss the benches carry.
+     - Project row ``model_nf``: the model's noise figure in the board network against the noise bench,
+       0.1 dB at most (0.036 to 0.075 dB on the extracted cells).

@@ -24,8 +24,11 @@ class ToneError(Exception):
 
 # RECORD
 
-def read_record(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_record(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    The first column is the analysis' scale: time for a transient, frequency for ac, sp or noise.
+    """
     path = Path(path)
     if not path.is_file():
         raise ToneError(f"no waveform file {path}")
@@ -33,8 +36,8 @@ def read_record(path):
     if len(lines) < 2:
         raise ToneError(f"{path} holds no samples")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise ToneError(f"{path} does not start with a header of time and vector names")
+    if names[0] != scale or len(set(names)) != len(names):
+        raise ToneError(f"{path} does not start with a header of {scale} and vector names")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -47,7 +50,7 @@ def read_record(path):
     if not np.all(np.isfinite(data)):
         raise ToneError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise ToneError(f"{path} has time that does not rise")
+        raise ToneError(f"{path} has {scale} that does not rise")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -106,22 +109,27 @@ def measure(path):
     }
 
 
-def main(arguments):
+def post_main(arguments, measure_file, record, program, errors):
+    """Run a post script on a waveform file, given or in signoff's run folder, and print its figures."""
     if arguments:
         path = Path(arguments[0])
     elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "tone.dat"
+        path = Path(os.environ["SIGNOFF_DIR"]) / record
     else:
-        print("tone: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{program}: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = measure(path)
-    except ToneError as error:
-        print(f"tone: {error}", file=sys.stderr)
+        figures = measure_file(path)
+    except errors as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return post_main(arguments, measure, "tone.dat", "tone", ToneError)
 
 
 if __name__ == "__main__":

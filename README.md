@@ -42,9 +42,26 @@ The three res_generic_po of the core carry the heads that the kit's Magic genera
 - The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd and by lossless capacitance: 29 fF in the core and 9 fF in the bias, beside the pad shield's 180 fF in `lna_padcap`, and 57 fF and 33 fF from `vss_in` to vdd through the two deep n-wells.
 - The gate-resistance estimate takes 0.67 ohm for the drawn gate straps.
 
+## Model
+
+`model/lna.va` is a Verilog-A model of the chip from `rfin` to `rfout`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`). It holds the pad's shunt capacitance, a series R, L and C whose capacitor voltage drives the output current, a transconductance with a cubic term on that voltage and a first-order phase term, an output limiter, the output tank with its series loss and the capacitive tap, and two noise sources at `rfin` (a series voltage and a shunt current with their correlation). It is noiseless otherwise and uses continuous-time constructs only.
+
+The `model` bench (`impadine/model.py`) fits it at each corner to the transistors of that corner, with `lna_core` and `lna_bias` extracted, and then runs it.
+
+| Parameters | Fitted to |
+|---|---|
+| c_pad, r_in, l_in, c_in, gm, tau, r_out, l_out, r_l, c_out, c_series, c_shunt | S11, S21 and S22 from the 50 ohm source through the board network, 51 points over 1.9 to 2.4 GHz (least squares from six seeded starts) |
+| a3 | the cubic fitted to the complex gain of a single-tone transient sweep at 2.14 GHz through the board network (21 powers from -40 to -4 dBm, 1 dB apart from -27 to -20 dBm, fundamental by Fourier over whole settled cycles), taken only up to the last power within 0.1 dB of the lowest power's gain |
+| i_limit | the transistors' input P1dB from the same sweep, where they compress faster than the cubic alone, and out of the way elsewhere |
+| rn, gu, g_cor, b_cor | Fmin, Rn and Yopt of the pad shunt and the bare core at `rfin`, without the board network, from the noise-parameter functions of `impadine/noiseparams.py` |
+
+The cubic fit is refused when its worst misfit exceeds a tenth of the largest fitted deviation, or when the fit up to half its top power moves IIP3 by more than 0.5 dB, so a device that expands before it compresses can't report a flattering IIP3. The model's IIP3 and input P1dB come from its own transient sweep in ngspice, fitted the same way, and `gain_error_db` compares its S21 at 2.14 GHz behind the board network with the transistors'. Where the cubic is refused or the sweep never compresses by 1 dB, the bench prints its small-signal and noise figures alone, and the rows of the missing figures fail. Each run leaves `model.json` (figures, parameters and both sweeps) and `lna_fit.model` (the model card) in its folder.
+
+`make budget` cascades the model's gain, noise figure and IIP3 at each corner with a 2 dB band filter and a mixer of 10 dB gain, 12 dB noise figure and +5 dBm IIP3 (`records/budget.toml`, with the source of each figure) and writes `records/budget.md`. The receiver's noise figure is 4.08 dB at worst (slow_hot) against 9 dB, and its IIP3 -11.06 dBm at worst (fast_cold) against -16.9 dBm, both targets from the UMTS FDD test cases of section 2.2.1 of the thesis cited below.
+
 ## Results
 
-The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core` and `lna_bias` are simulated as extracted from their layouts and `lna_padcap` and `lna_outmatch` as schematics. signoff's own table calls such a run "schematic", because two leaves are. The schematic column is the same benches with every cell as its schematic, which no longer has wire loads (`signoff sim signoff/impadine.toml BENCH --schematic`). The input match and the output tap are tuned on the extracted core, so the schematic alone now misses S11. No model figure exists yet.
+The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core` and `lna_bias` are simulated as extracted from their layouts and `lna_padcap` and `lna_outmatch` as schematics. signoff's own table calls such a run "schematic", because two leaves are. The schematic column is the same benches with every cell as its schematic, which no longer has wire loads (`signoff sim signoff/impadine.toml BENCH --schematic`). The input match and the output tap are tuned on the extracted core, so the schematic alone now misses S11. The model rows come from the model bench of the same run, fitted at each corner to the extracted cells.
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -64,9 +81,9 @@ The figures below come from `signoff run signoff/impadine.toml`, in which `lna_c
 | | | schematic | 1.105 | 1.089 | 1.092 | 1.112 |
 | Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 15.81 dB | 14.26 dB | 15.05 dB | 17.24 dB |
 | | | schematic | 15.63 dB | 15.01 dB | 15.57 dB | 16.08 dB |
-| IIP3 from the model | -12 dBm min | | not built | | | |
-| Model gain against transistors | 0.5 dB max | | not built | | | |
-| Input P1dB from the model | stretch -20 dBm at tt | | not built | | | |
+| IIP3 from the model | -12 dBm min | model | -3.31 dBm | -3.22 dBm | -3.92 dBm | -3.80 dBm |
+| Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.072 dB | 0.054 dB | 0.057 dB | 0.091 dB |
+| Input P1dB from the model | stretch -20 dBm at tt | model | -13.38 dBm | -12.92 dBm | -13.56 dBm | -13.96 dBm |
 
 mu is lowest near 4.4 to 4.9 GHz at every corner. The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`) and S11 with the drawn bias (`signoff/lna_bias.toml`), each with the other drawn cell as its extracted netlist. Both end `SIGNOFF PASS`.
 
@@ -79,19 +96,26 @@ The project's own rows, from the same run on the extracted cells:
 | Predicted noise figure against the noise bench | 0.1 dB max | 0.075 dB | slow_hot |
 | mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.084 | slow_hot |
 | Rn of the whole input over Rn of the bare core | 1 max | 0.42 | fast_cold |
+| Model's input P1dB against the transistors' sweep | 1 dB max | 0.21 dB | slow_cold |
+| Model's noise figure against the noise bench | 0.1 dB max | 0.075 dB | slow_hot |
 
 The noise-parameter script gives, at tt on the extracted cells: Fmin of the bare core 1.10 dB with Rn of 38.6 ohm, and for the whole input Rn of 13.5 ohm and Zopt of 82 - j17 ohm. The extracted core raised Fmin from 0.84 dB on the schematic, mostly through 166 fF of wiring on M1's drain node. Its design mode now finds the exact power match out of reach, because the pad alone holds more than the 1 fF that it wants, and picks Lg alone at 10.56 nH for the present pad (S11 of -14.1 dB predicted at tt). We took 10.9 nH, which balances S11 between slow_hot and fast_cold. The list of what is not met or not built is `signoff/pending`, which CI prints.
 
 ## Records
 
-Runs outside CI, each a make target that writes a table under `records/`, failures too. They take about a minute each.
+Runs outside CI, each a make target that writes a table under `records/`, failures too. They take a few minutes each.
 
 | Target | What it runs | Table |
 |---|---|---|
 | `make crossings` | sp, noise and supply at the corners that the locked set leaves out: ss with res and cap low and `pad_scale` 0.85, ff with res and cap high and `pad_scale` 1.15, each at -40 and 85 C, ff at 85 C and 1.7 V, and ss at -40 C and 1.9 V (`records/crossings.toml`) | `records/crossings.md` |
 | `make coupling` | sp at every corner with the coupling between the grounds doubled (another 180 fF between them and 60 fF to vdd), with 100, 10 and 1 ohm across them, and with 1 nH ground leads (`records/coupling.toml`) | `records/coupling.md` |
+| `make two-tone` | two equal tones at 2.13 and 2.15 GHz through the whole circuit at tt, extracted, at -35, -30 and -25 dBm a tone and at two time steps, IM3 by Fourier over the last whole 100 ns common period (`records/two_tone.toml`, `impadine/twotone.py`), beside the model bench at tt | `records/two_tone.md` |
+| `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
+| `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
 On the extracted cells every crossing meets every row (S11 is -11.8 dB at worst, at ff, cap high and 85 C), and mu stays above 1.04 with twice the coupling. A join of 10 ohm or 1 ohm across the grounds and 1 nH ground leads take mu below 1, and stand as listed misses. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts.
+
+The two-tone IM3 slopes are 3.11 to 3.16, a little steeper than 3, so the crossing of the fitted lines lies at -5.19 dBm for the worse product, 1.88 dB below the model's -3.31 dBm. The intercepts at each power alone are -2.6 to -3.7 dBm and bracket the model's. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 
 ## Benches
 
@@ -103,22 +127,34 @@ On the extracted cells every crossing meets every row (S11 is -11.8 dB at worst,
 | `supply` | transient, en rising after 200 ns with a 1 ns edge, ten bias time constants | idd_ma, idd_off_ua, settle_us |
 | `function` | transient of the whole circuit with a -30 dBm tone, gain by Fourier over whole cycles (`impadine/tone.py`) | gain_db |
 | `noiseparams` | command: fit of Fmin, Rn and Yopt of `lna_amp` at nine source impedances, chain-matrix transform through the board network and the pad's shunt one-port (`impadine/noiseparams.py`) | fmin_db, rn_core_ohm, rn_in_ohm, nf_predicted_db, nf_error_db, rn_ratio, s11_predicted_db |
+| `model` | command: the transistors' S-parameters and power sweep, the chip's noise parameters at `rfin`, the model's fit, then the model's own S-parameters, power sweep and noise figure in ngspice (`impadine/model.py`, `impadine/compression.py`) | iip3_dbm, p1db_in_dbm, gain_error_db, gain_db, nf_db, nf_error_db, p1db_error_db, and the transistors' own IIP3 and P1dB |
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tap_on_input_ground` | the output tap of `lna_amp` returned to `vss_in` (`spice/lna.spice`) | row `mu` of `signoff/impadine.toml` |
+| `output_pad_in_picofarads` | the output pad estimate of `lna_outmatch` entered as 75 pF for 75 fF | row `model_gain` of `signoff/impadine.toml` |
+| `core_without_deep_nwell` | the deep n-well under M1 left out of `layout/lna_core.tcl` | `lvs` of `signoff/lna_core.toml` |
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml` and `signoff/lna_bias.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml` and `signoff/lna_bias.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
 ```
-make          # installs the Python packages, netlists, draws and extracts, and runs every bench at tt
+make          # installs the Python packages, netlists, compiles the model, draws and extracts, and runs every bench at tt
 .ci/run       # installs, builds, runs the Python tests and then signoff run on every configuration
 ```
 
 `make netlists` alone writes the leaf netlists to `build/netlist/`, `make layout` the two layouts to `build/layout/`, and `make extract` their extracted netlists to `build/extracted/`, which each drawn cell's configuration includes for the other. `xschem/symbols.py` types out the leaf symbols, and the schematics and layout scripts are hand-written. While designing, one bench at one corner runs with `signoff sim signoff/impadine.toml BENCH --corner tt`.
 
+The specification asks for no logic, so the project has no logic bench, no Verilog and no OpenROAD flow.
+
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with its plots in `doc/plots/` (`make datasheet`).
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: the design failures met on the way, with cause and fix.
 - `records/`: the tables of the recorded runs, each written by its make target.
