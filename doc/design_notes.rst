@@ -200,3 +200,13 @@ copies with the grounds of ``lna_amp`` or ``lna_bias`` swapped, and by 0.6 dB at
 range. With reltol at 1e-4 in the sweep decks the scatter fell below 3% at the same run time, and the
 slope still rose by about 15% from -30 to -22 dBm, a real fifth-order term. The fit now stops at 0.1 dB,
 the sweep is denser below -20 dBm, and halving moves IIP3 by 0.08 to 0.30 dB at the four corners.
+
+Two-tone record
+---------------
+
+The first two-tone deck computed each tone's amplitude as ``{sqrt(8*50*1e-3*pow(10, p_tone_dbm/10))}``, and
+``signoff sim --at p_tone_dbm=...`` stopped with "the deck never uses {p_tone_dbm}". signoff's check does not
+see a use inside a ``{...}`` expression that holds a space, and the same expression without spaces passes
+(a scratch deck with both forms). The deck now
+hands the power to its source subcircuit as ``p_dbm={p_tone_dbm}``, and the defect stands in
+``signoff/pending`` as a tool row.

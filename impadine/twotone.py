@@ -1,7 +1,6 @@
 """Third-order intercept from the two-tone bench, by Fourier over whole common periods of both tones."""
 
 import argparse
-import csv
 import json
 import math
 import sys
@@ -78,7 +77,6 @@ def measure(path):
 # RECORD OF A POWER SWEEP
 
 ROWS = tuple(f"{kind}_{side}" for kind in ("p", "out", "im3") for side in SIDES)
-CSV_COLUMNS = ("row", "where", "value", "unit", "netlist")
 STEP_PARAMETER = "steps_per_cycle"
 FUNDAMENTAL_SLOPE = (0.95, 1.05)
 IM3_SLOPE = (2.8, 3.2)
@@ -90,27 +88,18 @@ LABELS = {"low": "2.11 GHz, with the 2.13 GHz tone", "high": "2.17 GHz, with the
 
 def read_runs(path):
     """{where: {row: value}} of every run in signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise TwoToneError(f"no values file {path}")
+    try:
+        values = records.read_values([path])
+    except records.RecordError as error:
+        raise TwoToneError(str(error)) from None
     runs = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != CSV_COLUMNS:
-            raise TwoToneError(f"{path} does not have the columns {', '.join(CSV_COLUMNS)}")
-        for number, line in enumerate(reader, start=2):
-            if line["row"] not in ROWS:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TwoToneError(f"{path} line {number}: {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise TwoToneError(f"{path} line {number}: {line['row']} is {value}")
-            run = runs.setdefault(line["where"], {})
-            if line["row"] in run:
-                raise TwoToneError(f"{line['row']} at {line['where']} appears twice")
-            run[line["row"]] = value
+    for where, row, value, _ in values:
+        if row not in ROWS:
+            continue
+        run = runs.setdefault(where, {})
+        if row in run:
+            raise TwoToneError(f"{row} at {where} appears twice")
+        run[row] = value
     for where, run in runs.items():
         missing = [row for row in ROWS if row not in run]
         if missing:

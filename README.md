@@ -139,7 +139,7 @@ The two-tone IM3 slopes are 3.11 to 3.16, a little steeper than 3, so the crossi
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today all three configurations, `signoff/impadine.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, end `SIGNOFF PASS` (`.ci/run` on a clean clone, 9 minutes on 8 cores). `signoff/pending` still lists four records of couplings and extraction that no locked row judges.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today all three configurations, `signoff/impadine.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, end `SIGNOFF PASS` (`.ci/run` on a clean clone, 9 minutes on 8 cores). `signoff/pending` still lists four records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
