@@ -19,7 +19,7 @@ FREQUENCY = 2.14e9
 OMEGA = 2 * math.pi * FREQUENCY
 BOLTZMANN = 1.380649e-23
 NOISE_POWER = 4 * BOLTZMANN * twoport.T0  # per ohm or siemens, in one hertz
-PAD_ESTIMATE = 75e-15  # lna_padcap's bond-pad estimate at pad_scale 1
+PAD_ESTIMATE = 75e-15  # input pad estimate of lna_pad_estimate at pad_scale 1
 
 FEED_OHM = 1e6  # noiseless DC feed of the bare core's pad, removed from the fit again
 PROBE_OHM = 500.0  # noiseless probe of the two one-ports
@@ -56,13 +56,13 @@ class Corner:
 @dataclass(frozen=True)
 class Measurement:
     core_noise: np.ndarray  # N of the bare core, normalised to 4 k T0
-    shunt_admittance: complex  # lna_padcap with lna_bias at the pad
+    shunt_admittance: complex  # lna_padcap, the pad estimate and lna_bias at the pad
     shunt_noise_conductance: float
     board_impedance: complex  # DC block and Lg
     board_noise_resistance: float
     lg: float
     lg_resistance: float
-    mim_present: float  # capacitance of the MIM now in lna_padcap
+    cell_present: float  # lna_padcap at the pad, biased as in the noise bench
     mim_area_root: float  # square root of the kit's MIM capacitance per um^2
     mim_offset: float  # um that the kit adds to each side of a MIM
     core_admittance: complex = None  # input of the bare core at the pad, loaded by 50 ohm
@@ -164,7 +164,8 @@ vshunt_enable shunt_en_drive 0 {{vdd}}
 rshunt_enable shunt_en_drive shunt_en 1k
 vshunt_probe shunt_probe 0 dc {pad_dc:.10g} ac 1
 rshunt_probe shunt_probe shunt_pad {PROBE_OHM:g} noisy=0
-xshunt_pad shunt_pad shunt_vss_in shunt_vss_out lna_padcap
+xshunt_pad shunt_pad shunt_vdd shunt_vss_in shunt_vss_out lna_padcap
+xshunt_estimate shunt_pad shunt_vss_in shunt_vss_out lna_pad_estimate
 xshunt_bias shunt_iref shunt_en shunt_pad shunt_vdd shunt_vss_in shunt_vss_out lna_bias
 
 * BARE CORE INPUT
@@ -181,9 +182,10 @@ vboard_probe board_probe 0 dc 0 ac 1
 rboard_probe board_probe board_src {PROBE_OHM:g} noisy=0
 xboard_series board_src 0 0 board_vdd board_vss_in board_vss_out lna_board
 
-* PAD CAPACITORS ALONE
-vpadcap padcap 0 dc 0 ac 1
-xpadcap padcap 0 0 lna_padcap
+* PAD NETWORK ALONE, BIASED AS IN THE NOISE BENCH
+vpadcap padcap 0 dc {pad_dc:.10g} ac 1
+vpadcap_supply padcap_vdd 0 {{vdd}}
+xpadcap padcap padcap_vdd 0 0 lna_padcap
 vmim_small mim_small 0 dc 0 ac 1
 xmim_small mim_small 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDES[0]:g} l={MIM_SIDES[0]:g}
 vmim_large mim_large 0 dc 0 ac 1
@@ -213,7 +215,7 @@ def one_port_lines():
                   f"print {name}_real", f"print {name}_imag"]
     lines += [noise_line("shunt_pad", "vshunt_probe"), "let shunt_onoise = onoise_spectrum", "print shunt_onoise",
               noise_line("board_src", "vboard_probe"), "let board_onoise = onoise_spectrum", "print board_onoise"]
-    for name, value in (("pad_estimate", "@c.xshunt_pad.c_pad[capacitance]"),
+    for name, value in (("pad_estimate", "@c.xshunt_estimate.c_pad[capacitance]"),
                         ("lg_value", "@l.xboard_series.lg[inductance]"),
                         ("lg_resistance", "@r.xboard_series.rlg[resistance]")):
         lines += [f"let {name} = {value}", f"print {name}"]
@@ -341,7 +343,7 @@ def interpret(figures, corner, sources=CORE_SOURCES):
     area_root = (roots[1] - roots[0]) / (MIM_SIDES[1] - MIM_SIDES[0])
 
     return Measurement(core_noise, admittance, noise_conductance, impedance, noise_resistance,
-                       figures["lg_value"], figures["lg_resistance"], figures["padcap_imag"] / OMEGA - pad_estimate,
+                       figures["lg_value"], figures["lg_resistance"], figures["padcap_imag"] / OMEGA,
                        area_root, roots[0] / area_root - MIM_SIDES[0], core_admittance)
 
 
@@ -486,10 +488,11 @@ def design_figures(measurement, corner):
         added, lg = power_match(measurement)
         noise = input_noise(measurement, added, lg)
         zopt = 1 / twoport.parameters(noise)[2]
-        # A match MIM at or below zero means that the pad already holds more than the match wants, and the
-        # MIM can't give it back; the Lg-only pick below then keeps the present pad.
+        # A match MIM at or below zero means that the pad already holds more than the match wants, and no MIM
+        # can give it back; the Lg-only pick below then keeps the present pad.
         match = {"match_pad_capacitance_ff": (measurement.shunt_admittance.imag / OMEGA + added) * 1e15,
-                 "match_mim_ff": (measurement.mim_present + added) * 1e15,
+                 "match_cell_ff": (measurement.cell_present + added) * 1e15,
+                 "match_mim_ff": added * 1e15,
                  "match_lg_nh": lg * 1e9, "match_rn_ratio": twoport.parameters(noise)[1] / rn_core,
                  "match_zopt_real_ohm": zopt.real, "match_zopt_imag_ohm": zopt.imag,
                  "match_nf_db": twoport.decibels(twoport.noise_factor(noise, 1 / twoport.Z0))}
@@ -503,7 +506,6 @@ def design_figures(measurement, corner):
     rn_in = twoport.parameters(noise)[1]
     if measurement.core_admittance is not None:
         match["design_s11_db"] = reflection_db(input_impedance(measurement, added, lg))
-    mim = measurement.mim_present + added
     pad = measurement.shunt_admittance.imag / OMEGA + added
     pad_estimate = PAD_ESTIMATE * corner.pad_scale
     return {
@@ -514,9 +516,10 @@ def design_figures(measurement, corner):
         "design_rn_ratio": rn_in / rn_core,
         "design_nf_db": twoport.decibels(twoport.noise_factor(noise, 1 / twoport.Z0)),
         "pad_estimate_ff": pad_estimate * 1e15,
-        "bias_capacitance_ff": (pad - pad_estimate - mim) * 1e15,
-        "design_mim_ff": mim * 1e15,
-    } | ({"design_mim_side_um": math.sqrt(mim) / measurement.mim_area_root - measurement.mim_offset} if mim > 0 else {}) \
+        "cell_capacitance_ff": measurement.cell_present * 1e15,
+        "bias_capacitance_ff": (pad - pad_estimate - measurement.cell_present - added) * 1e15,
+        "design_mim_ff": added * 1e15,
+    } | ({"design_mim_side_um": math.sqrt(added) / measurement.mim_area_root - measurement.mim_offset} if added > 0 else {}) \
       | match
 
 
@@ -551,9 +554,10 @@ def main(arguments=None):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     if options.design and "design_mim_side_um" in results:
-        print(f"A square cap_mim_m3_1 of {results['design_mim_side_um']:.2f} um ({results['design_mim_ff']:.1f} fF), "
-              f"beside the {results['pad_estimate_ff']:.1f} fF pad estimate and {results['bias_capacitance_ff']:.1f} "
-              f"fF from lna_bias, gives {results['design_pad_capacitance_ff']:.1f} fF at the pad.")
+        print(f"A square cap_mim_m3_1 of {results['design_mim_side_um']:.2f} um ({results['design_mim_ff']:.1f} fF) "
+              f"added to lna_padcap ({results['cell_capacitance_ff']:.1f} fF now), beside the "
+              f"{results['pad_estimate_ff']:.1f} fF pad estimate and {results['bias_capacitance_ff']:.1f} fF from "
+              f"lna_bias, gives {results['design_pad_capacitance_ff']:.1f} fF at the pad.")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,18 @@
-* Impadine top level: the four leaf cells, the lumped inductors and the gate-resistance estimate
-
 * GATE RESISTANCE ESTIMATE
 * Distributed poly of fingers contacted at both ends, one poly contact at each end of every finger,
 * and the metal strap. The kit's sheet and contact parameters follow the res corner.
 .subckt lna_gate_resistance a b fingers=120 finger_w=2 gate_l=0.15 strap=0.3
 r_est a b {sw_rp1*finger_w/gate_l/(12*fingers) + sw_rcp1/(2*fingers) + strap}
+.ends
+
+* PAD ESTIMATES
+* The kit has no pad device, so each RF pad is a plain capacitor that follows the cap corner through
+* pad_scale. The input pad's met1 shield on vss_in lies over the substrate, which only vss_out taps.
+.subckt lna_pad_estimate pad vss sub
+* 80 um met5 pad over its met1 shield, area 61 fF and fringe 14 fF
+c_pad pad vss {75f*pad_scale}
+* the shield over the substrate, area 165 fF and fringe 13 fF
+c_shield vss sub {180f*pad_scale}
 .ends
 
 * AMPLIFIER
@@ -19,11 +27,14 @@ rls ls_loss vss_in {6.2831853*f_center*ls_value/q_onchip}
 ld vdd ld_loss {ld_value}
 rld ld_loss d {6.2831853*f_center*ld_value/q_onchip}
 xout d rfout vss_out lna_outmatch
+* output pad, drawn as the input one
+c_out_pad rfout vss_out {75f*pad_scale}
 .ends
 
 * WHOLE CIRCUIT
 .subckt lna rfin rfout iref en vdd vss_in vss_out
-xpad rfin vss_in vss_out lna_padcap
+xpad rfin vdd vss_in vss_out lna_padcap
+xpad_estimate rfin vss_in vss_out lna_pad_estimate
 xbias iref en rfin vdd vss_in vss_out lna_bias
 xamp rfin rfout vdd vss_in vss_out lna_amp
 .ends

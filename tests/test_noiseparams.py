@@ -155,7 +155,7 @@ def synthetic_figures(sources, celsius=27.0, pad_scale=1.0):
     area, offset = 2e-15, 0.15
     figures |= {f"mim_{size}_imag": OMEGA * area * (side + offset) ** 2
                 for size, side in zip(("small", "large"), noiseparams.MIM_SIDES)}
-    figures |= {"padcap_imag": OMEGA * (40e-15 + 75e-15 * pad_scale), "pad_estimate": 75e-15 * pad_scale,
+    figures |= {"padcap_imag": OMEGA * 40e-15, "pad_estimate": 75e-15 * pad_scale,
                 "lg_value": 13e-9, "lg_resistance": 5.8}
     return figures
 
@@ -167,7 +167,7 @@ def test_interpret_known_networks():
     assert found.shunt_noise_conductance == pytest.approx(3e-5, rel=1e-9)
     assert found.board_impedance == pytest.approx(complex(5.8, 175.0), rel=1e-9)
     assert found.core_admittance == pytest.approx(4e-4 + 2.6e-3j, rel=1e-9)
-    assert found.mim_present == pytest.approx(40e-15, rel=1e-9)
+    assert found.cell_present == pytest.approx(40e-15, rel=1e-9)
     assert (found.mim_area_root ** 2, found.mim_offset) == pytest.approx((2e-15, 0.15), rel=1e-9)
 
 
@@ -263,7 +263,8 @@ def test_design_mim_size():
     found = noiseparams.design_figures(measurement(), corner())
     side, mim = found["design_mim_side_um"], found["design_mim_ff"] * 1e-15
     assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(mim, rel=1e-9)
-    assert found["pad_estimate_ff"] + found["bias_capacitance_ff"] + found["design_mim_ff"] == pytest.approx(
+    total = found["pad_estimate_ff"] + found["bias_capacitance_ff"] + found["cell_capacitance_ff"] + found["design_mim_ff"]
+    assert total == pytest.approx(
         found["design_pad_capacitance_ff"], rel=1e-9)
 
 

@@ -24,15 +24,9 @@ L=27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.48 pF, plus the pad: the tap ratio that matches the tank loss to 50 ohm} 30 160 0 0 0.25 0.25 {}
+T {1.48 pF, plus the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm} 30 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
-C {capa.sym} 300 200 0 0 {name=C_pad
-m=1
-value="\{75f*pad_scale\}"}
-T {output pad, drawn as the input one} 330 160 0 0 0.25 0.25 {}
-C {lab_pin.sym} 300 170 0 0 {name=l5 lab=out}
-C {lab_pin.sym} 300 230 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R_leak
 W=2
 L=4

@@ -5,7 +5,7 @@ from pathlib import Path
 CELLS = {
     "lna_core": {"left": ["g", "s", "vss_in"], "right": ["d", "vdd", "vss_out"], "order": ["g", "s", "d", "vdd", "vss_in", "vss_out"]},
     "lna_bias": {"left": ["iref", "en", "vdd"], "right": ["vg", "vss", "sub"], "order": ["iref", "en", "vg", "vdd", "vss", "sub"]},
-    "lna_padcap": {"left": ["pad"], "right": ["vss", "sub"], "order": ["pad", "vss", "sub"]},
+    "lna_padcap": {"left": ["pad", "vdd"], "right": ["vss", "sub"], "order": ["pad", "vdd", "vss", "sub"]},
     "lna_outmatch": {"left": ["d"], "right": ["out", "vss"], "order": ["d", "out", "vss"]},
 }
 
