@@ -1,0 +1,73 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+DIODE = re.compile(r"(?i)^\s*x\S*\s.*\bsky130_fd_pr__diode_\w+")
+SIZE = re.compile(r"(?i)\b(area|perim)\s*=\s*(\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class ScaleError(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def scale_line(line, factor):
+    """The diode line with its area and perimeter multiplied. rs_int is ohm um^2, so it stays."""
+    found = {key.lower() for key, _ in SIZE.findall(line)}
+    if found != {"area", "perim"}:
+        raise ScaleError(f"no area and perim in {line.strip()!r}")
+
+    def scaled(match):
+        if not NUMBER.fullmatch(match[2]):
+            raise ScaleError(f"{match[1]} is {match[2]!r}, not a number, in {line.strip()!r}")
+        return f"{match[1]}={float(match[2]) * factor:.6g}"
+
+    return SIZE.sub(scaled, line)
+
+
+def scale(text, factor):
+    if not factor > 0:
+        raise ScaleError(f"the factor is {factor}, not positive")
+    lines, count = [], 0
+    for line in logical_lines(text):
+        if DIODE.match(line):
+            line = scale_line(line, factor)
+            count += 1
+        lines.append(line)
+    if not count:
+        raise ScaleError("the netlist holds no kit diode")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m impadine.esdscale",
+                                     description="Write a netlist with every kit diode's area and perimeter scaled.")
+    parser.add_argument("netlist")
+    parser.add_argument("factor", type=float)
+    parser.add_argument("output")
+    options = parser.parse_args(arguments)
+    try:
+        source = Path(options.netlist)
+        if not source.is_file():
+            raise ScaleError(f"no netlist {source}")
+        text = scale(source.read_text(), options.factor)
+    except ScaleError as error:
+        sys.exit(f"esdscale: {error}")
+    Path(options.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.output).write_text(f"* {source.name} with its diodes scaled by {options.factor:g}, written by "
+                                    "impadine.esdscale\n" + text)
+
+
+if __name__ == "__main__":
+    main()
