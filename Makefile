@@ -1,11 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := lna_core lna_bias lna_padcap lna_outmatch
-DRAWN := lna_core lna_bias
+DRAWN := lna_core lna_bias lna_padcap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/subckt/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice
+EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
 .PHONY: all setup netlists model layout extract typical crossings coupling datasheet budget two-tone test clean
@@ -58,6 +58,16 @@ build/extracted/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core
 # The capacitance-only extraction keeps a poly resistor's body alone, so the heads go back on.
 build/extracted/%.heads.spice: build/extracted/%.spice build/netlist/%.spice
 	python3 -m impadine.heads $^ $@
+
+# lna_padcap's configuration simulates the netlist with the diodes' series resistance, so Magic's own
+# extraction is asked for without it.
+build/extracted/lna_padcap.spice: build/layout/lna_padcap.gds build/netlist/lna_padcap.spice
+	signoff extract -D series= signoff/lna_padcap.toml lna_padcap
+	@test -s $@
+
+# The extracted diodes have area and perimeter alone, so the schematic's rs_int goes onto them.
+build/extracted/%.rs.spice: build/extracted/%.spice build/netlist/%.spice
+	python3 -m impadine.diodes $^ $@
 
 typical: netlists model extract
 	@for bench in sp noise noise_check supply function noiseparams model; do \

@@ -19,8 +19,8 @@ perim=163.6
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
 rs_int="'36*(sw_rcn/232 + 3.16*sw_rcn/870 + sw_rdn*0.07/80)'"}
-T {4 stripes of 0.45 by 20 um in the vss p-well over deep n-well: 1.4 ohm, so a negative zap
-leaves under 5 V on M1's gate at slow_cold. p+ contacts read 3.16 times n+ ones in the kit's Magic rules} 30 -40 0 0 0.25 0.25 {}
+T {4 stripes of 0.45 by 20 um in the vss p-well over deep n-well: 1.55 ohm at tt and 2.5 at slow_cold,
+so a negative zap leaves under 5 V on M1's gate. p+ contacts read 3.16 times n+ ones in the kit's Magic rules} 30 -40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/diode.sym} 0 200 0 0 {name=D_up

@@ -1,0 +1,184 @@
+drc off
+cellname rename (UNNAMED) lna_padcap
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+# HELPERS
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {type x0 y0 x1 y1} {
+    box values [um [min $x0 $x1]] [um [min $y0 $y1]] [um [max $x0 $x1]] [um [max $y0 $y1]]
+    paint $type
+}
+
+proc pin {name type x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $type
+}
+
+# Tap along a path of centre points, strapped on metal1
+proc tap_path {tap contact points} {
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [+ $i 3]] x0 y0 x1 y1
+        foreach {type half} [list $tap 0.205 li 0.165 $contact 0.085 m1 0.145 mcon 0.085] {
+            rect $type [- [min $x0 $x1] $half] [- [min $y0 $y1] $half] [+ [max $x0 $x1] $half] [+ [max $y0 $y1] $half]
+        }
+    }
+}
+
+# STRIPES
+# Every stripe and tap runs the full length, contacted and covered by metal1 all along. x is the left
+# edge. A diode stripe has a narrow li and metal1 over its contacts, because each edge of pad metal
+# adds fringe capacitance to the well under it. A tap has three contact columns.
+set length 20.0
+set tap_width 0.97
+set n_width 0.45
+set p_width 0.63
+
+proc tap {diffusion contact x} {
+    global length tap_width
+    rect $diffusion $x 0 [+ $x $tap_width] $length
+    rect li [+ $x 0.04] 0.04 [+ $x 0.93] [- $length 0.04]
+    rect $contact [+ $x 0.06] 0.12 [+ $x 0.91] [- $length 0.12]
+    rect m1 [+ $x 0.005] 0 [+ $x 0.965] $length
+    rect mcon [+ $x 0.04] 0.06 [+ $x 0.93] [- $length 0.06]
+}
+
+proc n_stripe {x} {
+    global length
+    rect ndiode $x 0 [+ $x 0.45] $length
+    rect li [+ $x 0.14] -0.02 [+ $x 0.31] [+ $length 0.02]
+    rect ndic [+ $x 0.14] 0.06 [+ $x 0.31] [- $length 0.06]
+    rect m1 [+ $x 0.08] 0 [+ $x 0.37] $length
+    rect mcon [+ $x 0.14] 0.06 [+ $x 0.31] [- $length 0.06]
+}
+
+proc p_stripe {x} {
+    global length
+    rect pdiode $x 0 [+ $x 0.63] $length
+    rect li [+ $x 0.05] -0.02 [+ $x 0.58] [+ $length 0.02]
+    rect pdic [+ $x 0.06] 0.06 [+ $x 0.57] [- $length 0.06]
+    rect m1 [+ $x 0.02] 0 [+ $x 0.61] $length
+    rect mcon [+ $x 0.05] 0.06 [+ $x 0.58] [- $length 0.06]
+}
+
+# PLACEMENT
+# Left to right: D_gnd_out in the p-substrate, the vss p-well over deep n-well with D_gnd_in and
+# D_down, then D_up in the vdd n-well, which is also the ring that isolates the p-well. The pad
+# stripes keep 1 um from their taps. Their sidewall to the taps is then about 3 fF, against 25 fF
+# of their own fringe, and at 0.5 um it would be 10 fF.
+set gap 0.5
+set pad_gap 1.0
+set x 0.0
+set elements {}
+proc add {kind net width {space 0}} {
+    global x elements
+    set x [+ $x $space]
+    lappend elements [list $kind $net $x]
+    set x [+ $x $width]
+}
+add ptap sub $tap_width
+foreach _ {1 2} {
+    add n_stripe vss $n_width $gap
+    add ptap sub $tap_width $gap
+}
+set substrate_right $x
+set well_left [+ $x 0.2]
+set deep_left [+ $well_left 0.4]
+set hole_left [+ $deep_left 1.03]
+add ptap vss $tap_width [- $hole_left $x -0.2]
+foreach _ {1 2} {
+    add n_stripe sub $n_width $gap
+    add ptap vss $tap_width $gap
+}
+foreach _ {1 2 3 4} {
+    add n_stripe pad $n_width $pad_gap
+    add ptap vss $tap_width $pad_gap
+}
+set hole_right [+ $x 0.3]
+add ntap vdd $tap_width [+ 0.3 0.18]
+foreach _ {1 2 3 4} {
+    add p_stripe pad $p_width $pad_gap
+    add ntap vdd $tap_width $pad_gap
+}
+set well_right [+ $x 0.18]
+set deep_right [- $well_right 0.4]
+
+# WELLS
+set hole_bottom -0.5
+set hole_top [+ $length 0.5]
+rect dnwell $deep_left [- $hole_bottom 1.03] $deep_right [+ $hole_top 1.03]
+rect nwell $well_left [- $hole_bottom 1.43] $well_right [+ $hole_top 1.43]
+rect pwell $hole_left $hole_bottom $hole_right $hole_top
+
+# Only sub taps the p-substrate: a ring around the cell, its left side on D_gnd_out's outer tap
+set ring_bottom [- $hole_bottom 1.43 0.335]
+set ring_top [+ $hole_top 1.43 0.335]
+set ring_right [+ $well_right 0.335]
+tap_path psd psc [list 0.485 $ring_bottom $ring_right $ring_bottom $ring_right $ring_top 0.485 $ring_top 0.485 $ring_bottom]
+
+# STRAPS
+# vss and vdd meet their taps (and D_gnd_out's vss stripes) at both ends, on buses beyond the stripes,
+# so that no vss or vdd metal crosses a pad stripe. pad and sub cross on metal2 straps in rows, via1
+# under each crossing. Each pad strap adds about 6 fF to the pad and S11 has little margin left at
+# slow_hot, so there are only two, a quarter of the length from each end.
+set strap_height 1.6
+set pad_rows {5.0 15.0}
+set sub_rows {2.5 7.5 12.5 17.5}
+set bus_height 1.2
+set bus_bottom [list [- -0.14 $bus_height] -0.14]
+set bus_top [list [+ $length 0.14] [+ $length 0.14 $bus_height]]
+
+foreach element $elements {
+    lassign $element kind net left
+    switch $kind {
+        ptap { tap psd psc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
+        ntap { tap nsd nsc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
+        n_stripe { n_stripe $left; set centre [+ $left 0.225]; set half 0.45; set metal [expr {$net eq "vss" ? 0.48 : 0.145}] }
+        p_stripe { p_stripe $left; set centre [+ $left 0.315]; set half 0.615; set metal 0.295 }
+    }
+    if {$net in {vss vdd}} {
+        rect m1 [- $centre $metal] [lindex $bus_bottom 0] [+ $centre $metal] [lindex $bus_top 1]
+    } else {
+        foreach y [dict get [list pad $pad_rows sub $sub_rows] $net] {
+            set y0 [- $y [/ $strap_height 2]]
+            set y1 [+ $y [/ $strap_height 2]]
+            rect m1 [- $centre $half 0.03] $y0 [+ $centre $half 0.03] $y1
+            rect via1 [- $centre $half] $y0 [+ $centre $half] $y1
+        }
+    }
+    dict lappend spans $net [- $centre $half 0.1] [+ $centre $half 0.1]
+}
+
+foreach net {pad sub} rows [list $pad_rows $sub_rows] {
+    set ends [dict get $spans $net]
+    foreach y $rows {
+        rect m2 [min {*}$ends] [- $y [/ $strap_height 2]] [max {*}$ends] [+ $y [/ $strap_height 2]]
+    }
+}
+foreach net {vss vdd} {
+    set ends [dict get $spans $net]
+    set x0 [+ [min {*}$ends] 0.1]
+    set x1 [- [max {*}$ends] 0.1]
+    foreach bus [list $bus_bottom $bus_top] {
+        lassign $bus y0 y1
+        rect m1 $x0 $y0 $x1 $y1
+        rect m2 $x0 $y0 $x1 $y1
+        rect via1 [+ $x0 0.03] $y0 [- $x1 0.03] $y1
+    }
+}
+
+# PORTS
+proc port {name type net y0 y1} {
+    global spans
+    set ends [dict get $spans $net]
+    pin $name $type [min {*}$ends] $y0 [max {*}$ends] $y1
+}
+set half [/ $strap_height 2]
+port pad m2 pad [- [lindex $pad_rows 0] $half] [+ [lindex $pad_rows 0] $half]
+port sub m2 sub [- [lindex $sub_rows 0] $half] [+ [lindex $sub_rows 0] $half]
+port vss m2 vss {*}$bus_bottom
+port vdd m2 vdd {*}$bus_bottom
+
+gds write lna_padcap
+quit -noprompt
