@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling enable-off datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -95,6 +95,14 @@ coupling: netlists extract
 	  --title "Written by make coupling from signoff sim records/coupling.toml sp, one run a case." \
 	  $(COUPLING_CASES:%=--values - build/records/coupling_%.csv) > records/coupling.md
 
+# S-parameters at 2.14 GHz and the supply current with en held low, at every corner, for the datasheet.
+enable-off: netlists extract
+	rm -f build/signoff/enable_off.sim.enable_off/spec/values.csv
+	signoff sim records/enable_off.toml enable_off --samples 0 || [ $$? = 1 ]
+	python3 -m impadine.records records/enable_off.toml s11_off,s21_off,s12_off,s22_off,idd_off \
+	  --title "Written by make enable-off from signoff sim records/enable_off.toml enable_off --samples 0." \
+	  --values - build/signoff/enable_off.sim.enable_off/spec/values.csv > records/enable_off.md
+
 # Curves at the four corners on the drawn cells, then the plots. The compression and two-tone plots read the
 # model bench's runs at every corner and the two-tone record, so DATASHEET_PLOTS can leave them out.
 DATASHEET_PLOTS := sp,noise,compression,two_tone,layout
@@ -115,6 +123,7 @@ BUDGET_MODEL := build/signoff/budget.model
 BUDGET_CORNERS := tt slow_hot slow_cold fast_cold
 TWO_TONE_MODEL := build/signoff/two_tone.model
 TWO_TONE_RUNS := build/signoff/two_tone.sim.two_tone
+TWO_TONE_IDLE := build/signoff/two_tone.idle
 TWO_TONE_POWERS := -35,-30,-25
 TWO_TONE_STEPS := 64,128
 
@@ -125,15 +134,18 @@ budget: netlists extract model
 	  --title "Written by make budget from records/budget.toml and signoff sim $(CONFIG) model --samples 0." \
 	  --output records/budget.md
 
-# Every tone power runs at the bench's step and at half of it, and the record compares the two.
+# Every tone power runs at the bench's step and at half of it, and the record compares the two. The run with
+# both tones off leaves the tone rows unmeasured, so it exits 1, and gives the pad's DC alone.
 two-tone: netlists extract model
-	rm -rf $(TWO_TONE_MODEL) $(TWO_TONE_RUNS)/spec/values.csv
+	rm -rf $(TWO_TONE_MODEL) $(TWO_TONE_IDLE) $(TWO_TONE_RUNS)/spec/values.csv
 	signoff sim records/two_tone.toml two_tone --corner tt --at p_tone_dbm=$(TWO_TONE_POWERS) \
 	  --at steps_per_cycle=$(TWO_TONE_STEPS) -j 4 || [ $$? = 1 ]
+	signoff sim records/two_tone.toml two_tone --corner tt --at tone_scale=0 --out $(TWO_TONE_IDLE) || [ $$? = 1 ]
 	signoff sim $(CONFIG) model --corner tt --out $(TWO_TONE_MODEL) || echo "two-tone: the model bench failed"
 	python3 -m impadine.twotone record $(TWO_TONE_RUNS)/spec/values.csv --powers=$(TWO_TONE_POWERS) \
 	  --steps=$(TWO_TONE_STEPS) --model $(TWO_TONE_MODEL)/spec/model/tt/model.json --config records/two_tone.toml \
-	  --title "Written by make two-tone from signoff sim records/two_tone.toml two_tone --corner tt at tone powers of $(TWO_TONE_POWERS) dBm, and signoff sim $(CONFIG) model --corner tt." \
+	  --idle $(TWO_TONE_IDLE)/spec/values.csv \
+	  --title "Written by make two-tone from signoff sim records/two_tone.toml two_tone --corner tt at tone powers of $(TWO_TONE_POWERS) dBm and with tone_scale=0, and signoff sim $(CONFIG) model --corner tt." \
 	  --output records/two_tone.md --csv build/records/two_tone.csv
 
 test:

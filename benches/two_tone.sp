@@ -12,15 +12,15 @@ ren en_drive en 1k
 
 * SOURCE AND LOAD
 * Two sources in series behind one 50 ohm. Each tone's open-circuit amplitude gives p_dbm of available
-* power (10 mV at -36 dBm).
-.subckt two_tone_source open p_dbm=-30 f_low=2.13g f_high=2.15g
-.param amplitude = {sqrt(8*50*1e-3*pow(10, p_dbm/10))}
+* power (10 mV at -36 dBm). A scale of 0 turns both tones off for the run that checks the pad's DC.
+.subckt two_tone_source open p_dbm=-30 scale=1 f_low=2.13g f_high=2.15g
+.param amplitude = {scale*sqrt(8*50*1e-3*pow(10, p_dbm/10))}
 vlow open mid dc 0 sin(0 {amplitude} {f_low} 0 0 0)
 vhigh mid 0 dc 0 sin(0 {amplitude} {f_high} 0 0 0)
 .ends
 
-.param p_tone_dbm=-30
-xsource source_open two_tone_source p_dbm={p_tone_dbm}
+.param p_tone_dbm=-30 tone_scale=1
+xsource source_open two_tone_source p_dbm={p_tone_dbm} scale={tone_scale}
 rsource source_open src 50
 rload rfout 0 50
 
@@ -37,12 +37,16 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 .param t_stop={10n+100n*periods}
 .tran {t_step} {t_stop} 0 {t_step}
 
+* At the default tolerances charge leaks onto the pad behind R_bias under drive. Its average then climbs
+* about 0.1 mV every 100 ns and the IM3 products of the two sides part, so the tolerances are tightened.
+.options reltol=1e-4 vntol=1e-8 chgtol=1e-18
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(source_open)
+save v(rfout) v(source_open) v(rfin)
 run
-wrdata two_tone.dat v(rfout) v(source_open)
+wrdata two_tone.dat v(rfout) v(source_open) v(rfin)
 .endc
 .end

@@ -48,7 +48,7 @@ Findings
    * - DR4
      - A replica of 1/40 of M1 spreads the core current by 7 to 9% (one sigma) and S21 by up to 1.5 dB.
      - high
-     - A long-channel pre-mirror (1:1 in nmos, 1:4 in pmos) feeds 400 uA into a replica of 12 of M1's
+     - A long-channel pre-mirror (1:1 in nmos, 1:4 in pmos) feeds 400 uA into a replica of 13 of M1's
        120 fingers.
      - Row ``idd_spread`` (20 samples at tt) and row ``s21_mismatch`` (20 samples at every corner).
    * - DR5

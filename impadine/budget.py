@@ -1,5 +1,3 @@
-"""Receiver noise figure and IIP3 at each corner, from the model's LNA figures and the stages behind it."""
-
 import argparse
 import json
 import math
@@ -10,6 +8,7 @@ from pathlib import Path
 
 CHAIN = ("band_filter", "mixer")  # behind the LNA, in signal order
 MODEL_FIGURES = ("gain_db", "nf_db", "iip3_dbm")
+BENCH_NF = "nf_bench_db"  # the noise bench's own figure, which the model bench prints beside its own
 
 
 class BudgetError(Exception):
@@ -97,7 +96,7 @@ def read_chain(path):
 
 
 def read_model(path):
-    """The corner and the LNA stage from one model.json of the model bench."""
+    """The corner, the LNA stage and the noise bench's noise figure from one model.json of the model bench."""
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"no model figures {path}")
@@ -111,11 +110,12 @@ def read_model(path):
         raise BudgetError(f"{path} names no corner")
     if not isinstance(figures, dict):
         raise BudgetError(f"{path} holds no figures")
-    missing = [name for name in MODEL_FIGURES if name not in figures]
+    missing = [name for name in (*MODEL_FIGURES, BENCH_NF) if name not in figures]
     if missing:
         raise BudgetError(f"{path} has no {', '.join(missing)}")
     values = [number(figures[name], f"{path} {name}") for name in MODEL_FIGURES]
-    return corner, Stage("lna", *values, "the model bench at this corner")
+    bench_nf = number(figures[BENCH_NF], f"{path} {BENCH_NF}")
+    return corner, Stage("lna", *values, "the model bench at this corner"), bench_nf
 
 
 # TABLE
@@ -129,12 +129,12 @@ def worst(results, key, highest):
 def budget(models, stages):
     """{corner: figures} of the LNA alone and of the whole receiver."""
     results = {}
-    for corner, lna in models:
+    for corner, lna, bench_nf in models:
         if corner in results:
             raise BudgetError(f"corner {corner} is given twice")
         gain, nf, iip3 = cascade([lna, *stages])
-        results[corner] = {"lna_gain_db": lna.gain_db, "lna_nf_db": lna.nf_db, "lna_iip3_dbm": lna.iip3_dbm,
-                           "gain_db": gain, "nf_db": nf, "iip3_dbm": iip3}
+        results[corner] = {"lna_gain_db": lna.gain_db, "lna_nf_db": lna.nf_db, "lna_nf_bench_db": bench_nf,
+                           "lna_iip3_dbm": lna.iip3_dbm, "gain_db": gain, "nf_db": nf, "iip3_dbm": iip3}
     if not results:
         raise BudgetError("no corner to budget")
     return results
@@ -147,13 +147,15 @@ def iip3_text(value):
 def report(results, stages, target, title=""):
     lines = [title, ""] if title else []
     lines += ["LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/impadine.toml model`). "
-              "The stages behind it are the assumptions below.", "",
-              "| Corner | LNA gain (dB) | LNA NF (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) "
-              "| Receiver IIP3 (dBm) |",
-              "|---|---|---|---|---|---|---|"]
+              "The noise bench's figure on the transistors, from the same run, stands beside the model's, and the "
+              "cascade uses the model's. The stages behind the LNA are the assumptions below.", "",
+              "| Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) "
+              "| Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner, row in results.items():
-        lines.append(f"| {corner} | {row['lna_gain_db']:.2f} | {row['lna_nf_db']:.2f} | {row['lna_iip3_dbm']:.2f} "
-                     f"| {row['gain_db']:.2f} | {row['nf_db']:.2f} | {row['iip3_dbm']:.2f} |")
+        lines.append(f"| {corner} | {row['lna_gain_db']:.2f} | {row['lna_nf_db']:.2f} | {row['lna_nf_bench_db']:.2f} "
+                     f"| {row['lna_iip3_dbm']:.2f} | {row['gain_db']:.2f} | {row['nf_db']:.2f} "
+                     f"| {row['iip3_dbm']:.2f} |")
 
     lines += ["", "| Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |", "|---|---|---|---|---|"]
     for stage in stages:
@@ -176,7 +178,9 @@ def report(results, stages, target, title=""):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m impadine.budget", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m impadine.budget",
+                                     description="Receiver noise figure and IIP3 at each corner from the model "
+                                                 "bench's figures and the stages behind the LNA.")
     parser.add_argument("assumptions", help="the stages behind the LNA and the receiver targets (TOML)")
     parser.add_argument("models", nargs="+", help="model.json of the model bench, one a corner")
     parser.add_argument("--title", default="", help="a line printed above the tables")

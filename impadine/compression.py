@@ -1,5 +1,3 @@
-"""Complex gain against input power: the cubic fitted at low powers, IIP3 and input P1dB."""
-
 import math
 from dataclasses import dataclass
 

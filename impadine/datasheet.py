@@ -1,5 +1,3 @@
-"""Datasheet plots from the curve benches, the model bench, the two-tone record and the drawn cells."""
-
 import argparse
 import csv
 import json
@@ -363,7 +361,9 @@ def plot_layout(cell, path, caption):
 # COMMAND
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m impadine.datasheet", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m impadine.datasheet",
+                                     description="Datasheet plots from the curve benches, the model bench, the "
+                                                 "two-tone record and the drawn cells.")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
     parser.add_argument("--plots", default=",".join(PLOTS), help=f"plots to make, comma separated, of {PLOTS}")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the curves")

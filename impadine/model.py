@@ -99,8 +99,11 @@ def sweep_deck(corner, parameters=None, powers=SWEEP_DBM):
                 f"{FREQUENCY:g} 0 0 0)", f"rsource source_open src {SOURCE_OHM:g}", "rload rfout 0 50",
                 device_line(model)]
     step = 1 / (STEPS_PER_CYCLE * FREQUENCY)
-    # The gain moves by parts in 1e4 at the lowest powers, below the default reltol.
-    control = [".options reltol=1e-4"] + control_head(model) + ["save v(rfout) v(source_open)"]
+    # The gain moves by parts in 1e4 at the lowest powers, below the default reltol. At the default charge and
+    # voltage tolerances the transistors' pad also drifts under drive, as charge leaks onto it behind R_bias.
+    # abstol stays at its default, because 1e-14 stops the transient at -25 dBm in its first step and moves
+    # neither the pad nor the products of the two-tone deck.
+    control = [".options reltol=1e-4 vntol=1e-8 chgtol=1e-18"] + control_head(model) + ["save v(rfout) v(source_open)"]
     for index, power in enumerate(powers):
         control += [f"alterparam p_available_dbm = {power:g}", "reset", f"tran {step:.6g} {SWEEP_STOP:g} 0 {step:.6g}",
                     f"wrdata {sweep_file(index)} v(rfout) v(source_open)", "destroy all"]

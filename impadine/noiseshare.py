@@ -1,5 +1,3 @@
-"""Share of R_bias in the noise figure, from the noise bench's spectral densities at 2.14 GHz."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Tables of recorded runs, from the values.csv files that signoff sim leaves, with the rows' limits."""
-
 import argparse
 import csv
 import math
@@ -114,7 +112,8 @@ def table(values, limits, rows):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m impadine.records", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m impadine.records",
+                                     description="Table of recorded runs from the values.csv files of signoff sim.")
     parser.add_argument("config", help="the configuration whose [[spec]] rows give the limits")
     parser.add_argument("rows", help="rows to tabulate, comma separated, in order")
     parser.add_argument("--title", default="", help="a line printed above the table")

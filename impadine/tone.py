@@ -1,5 +1,3 @@
-"""Transient gain at 2.14 GHz from the function bench's output and source waveforms."""
-
 import math
 import os
 import sys

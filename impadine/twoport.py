@@ -1,16 +1,12 @@
-"""Noisy two-ports in chain (ABCD) form, after the correlation-matrix method of Hillbrand and Russer.
-
-A noise matrix N is the ABCD correlation matrix divided by 4 k T0, so that N[0, 0] is Rn in ohms:
-    N = [[Rn, Rn conj(Ycor)], [Rn Ycor, Gu + Rn |Ycor|^2]]
-and F(Ys) = 1 + (N22 + |Ys|^2 N11 + 2 Re(Ys N12)) / Gs.
-"""
-
 import math
 
 import numpy as np
 
 T0 = 290.0
 Z0 = 50.0
+
+# A noise matrix N is the ABCD correlation matrix of Hillbrand and Russer divided by 4 k T0, so that
+# N[0, 0] is Rn in ohms: N = [[Rn, Rn conj(Ycor)], [Rn Ycor, Gu + Rn |Ycor|^2]].
 
 
 class NoiseFitError(ValueError):
@@ -80,6 +76,7 @@ def parameters(noise):
 
 
 def noise_factor(noise, source_admittance):
+    """F(Ys) = 1 + (N22 + |Ys|^2 N11 + 2 Re(Ys N12)) / Gs."""
     ys = complex(source_admittance)
     if not ys.real > 0:
         raise NoiseFitError(f"a source admittance of {ys} has no positive conductance")

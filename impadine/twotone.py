@@ -1,5 +1,3 @@
-"""Third-order intercept from the two-tone bench, by Fourier over whole common periods of both tones."""
-
 import argparse
 import json
 import math
@@ -18,7 +16,10 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 OUTPUT = "v(rfout)"
 SOURCE = "v(source_open)"
+PAD = "v(rfin)"
 SIDES = ("low", "high")
+PAD_SPAN = 10e-9
+NO_TONE = 1e-6  # V open-circuit, far below the 11 mV of a tone at -35 dBm
 
 
 class TwoToneError(Exception):
@@ -33,34 +34,67 @@ def dbm(watts):
 
 # ONE RUN
 
-def line_amplitude(time, values, frequency):
-    """Peak amplitude at one frequency over the last common period, which holds a whole number of its cycles."""
+def window_start(time):
+    """Start of the last common period, which must begin after the settling time."""
     start = time[-1] - COMMON_PERIOD
     if start < SETTLE * (1 - 1e-9):
         raise TwoToneError(f"the record ends at {time[-1] * 1e9:.4g} ns, short of one common period of "
                            f"{COMMON_PERIOD * 1e9:g} ns after {SETTLE * 1e9:g} ns of settling")
+    return start
+
+
+def line_amplitude(time, values, frequency):
+    """Peak amplitude at one frequency over the last common period, which holds a whole number of its cycles."""
     cycles = round(frequency * COMMON_PERIOD)
     try:
-        amplitude, _ = tone.amplitude(time, values, frequency, settle=start, min_cycles=cycles)
+        amplitude, _ = tone.amplitude(time, values, frequency, settle=window_start(time), min_cycles=cycles)
     except tone.ToneError as error:
         raise TwoToneError(str(error)) from None
     return amplitude
 
 
+def pad_average(time, values, start):
+    """Hann-weighted average over PAD_SPAN from start.
+
+    A plain average over 10 ns keeps up to 3% of a tone, because the span holds no whole number of its
+    cycles. The window brings that below 1e-4, a few microvolts on the pad at the highest tone power.
+    """
+    count = 1024
+    position = (np.arange(count) + 0.5) / count
+    weights = 0.5 - 0.5 * np.cos(2 * np.pi * position)
+    samples = np.interp(start + PAD_SPAN * position, time, values)
+    return float(np.sum(weights * samples) / np.sum(weights))
+
+
+def intercept(power, fundamental, im3):
+    """Input power where lines of slope 1 and 3 through one point cross, all in dBm."""
+    return power + (fundamental - im3) / 2
+
+
 def measure(path):
-    """Available power of each tone, output power of each tone and of each third-order product, in dBm."""
+    """Pad DC at the start and end of the window, and, where the tones are on, the available power of each
+    tone and the output power of each tone and of each third-order product, in dBm."""
     try:
         record = tone.read_record(path)
     except tone.ToneError as error:
         raise TwoToneError(str(error)) from None
-    for name in (OUTPUT, SOURCE):
+    for name in (OUTPUT, SOURCE, PAD):
         if name not in record:
             raise TwoToneError(f"{path} has no column {name}")
     time = record["time"]
-    figures = {}
+    pad_start = pad_average(time, record[PAD], window_start(time))
+    pad_end = pad_average(time, record[PAD], time[-1] - PAD_SPAN)
+    figures = {"pad_start_mv": pad_start * 1e3, "pad_end_mv": pad_end * 1e3,
+               "pad_drift_uv": (pad_end - pad_start) * 1e6}
+
+    sources = {side: line_amplitude(time, record[SOURCE], TONES[side]) for side in SIDES}
+    off = [side for side in SIDES if sources[side] < NO_TONE]
+    if len(off) == len(SIDES):
+        return figures
+    if off:
+        raise TwoToneError(f"the {off[0]} tone is off and the other is on")
     for side in SIDES:
-        source = line_amplitude(time, record[SOURCE], TONES[side])
-        figures[f"p_{side}_dbm"] = dbm(source ** 2 / (8 * SOURCE_OHM))
+        figures[f"p_{side}_dbm"] = dbm(sources[side] ** 2 / (8 * SOURCE_OHM))
     for side in SIDES:
         output = line_amplitude(time, record[OUTPUT], TONES[side])
         figures[f"out_{side}_dbm"] = dbm(output ** 2 / (2 * LOAD_OHM))
@@ -68,45 +102,64 @@ def measure(path):
         product = line_amplitude(time, record[OUTPUT], PRODUCTS[side])
         figures[f"im3_{side}_dbm"] = dbm(product ** 2 / (2 * LOAD_OHM))
     for side in SIDES:
-        # Intercept at this power alone, for lines of slope 1 and 3 through the point.
-        figures[f"iip3_{side}_dbm"] = (figures[f"p_{side}_dbm"]
-                                       + (figures[f"out_{side}_dbm"] - figures[f"im3_{side}_dbm"]) / 2)
+        figures[f"iip3_{side}_dbm"] = intercept(figures[f"p_{side}_dbm"], figures[f"out_{side}_dbm"],
+                                                figures[f"im3_{side}_dbm"])
     return figures
 
 
 # RECORD OF A POWER SWEEP
 
-ROWS = tuple(f"{kind}_{side}" for kind in ("p", "out", "im3") for side in SIDES)
+ROWS = tuple(f"{kind}_{side}" for kind in ("p", "out", "im3") for side in SIDES) + ("pad_drift",)
+PAD_ROWS = ("pad_start", "pad_end", "pad_drift")
 STEP_PARAMETER = "steps_per_cycle"
 FUNDAMENTAL_SLOPE = (0.95, 1.05)
 IM3_SLOPE = (2.8, 3.2)
 POWER_TOLERANCE_DB = 0.05  # measured against set tone power; the step's interpolation loses 0.007 dB
 STEP_TOLERANCE_DB = 0.5  # each product level, the bench's step against the finer one
+PAD_DRIFT_LIMIT_UV = 50.0  # with no tone, over the window
 MIN_POINTS = 3
 LABELS = {"low": "2.11 GHz, with the 2.13 GHz tone", "high": "2.17 GHz, with the 2.15 GHz tone"}
 
 
-def read_runs(path):
-    """{where: {row: value}} of every run in signoff's values.csv."""
+def read_rows(path, names):
+    """{where: {row: value}} of the named rows in signoff's values.csv, each place with all of them."""
     try:
         values = records.read_values([path])
     except records.RecordError as error:
         raise TwoToneError(str(error)) from None
     runs = {}
     for where, row, value, _ in values:
-        if row not in ROWS:
+        if row not in names:
             continue
         run = runs.setdefault(where, {})
         if row in run:
             raise TwoToneError(f"{row} at {where} appears twice")
         run[row] = value
     for where, run in runs.items():
-        missing = [row for row in ROWS if row not in run]
+        missing = [row for row in names if row not in run]
         if missing:
             raise TwoToneError(f"no {', '.join(missing)} at {where}")
+    return runs
+
+
+def read_runs(path):
+    """{where: {row: value}} of every two-tone run in signoff's values.csv."""
+    runs = read_rows(path, ROWS)
     if not runs:
         raise TwoToneError(f"{path} holds no two-tone figures")
     return runs
+
+
+def read_idle(path):
+    """{row: value} of the pad's DC in the one run with no tone, or None with the reason where it can't be read."""
+    try:
+        runs = read_rows(path, PAD_ROWS)
+    except TwoToneError as error:
+        return None, str(error)
+    if len(runs) != 1:
+        return None, f"{path} holds {len(runs)} runs with the pad's DC, not one"
+    (where, run), = runs.items()
+    return run | {"where": where}, ""
 
 
 def setting(where, name):
@@ -137,8 +190,18 @@ def sweep(runs, steps, powers):
 
 def fit_line(x, y):
     """Slope and intercept by least squares."""
-    slope, intercept = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
-    return float(slope), float(intercept)
+    slope, intercept_at_zero = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
+    return float(slope), float(intercept_at_zero)
+
+
+def customary(points):
+    """{side: IIP3} from lines of slope 1 and 3 through the fundamental and the product at the lowest power.
+
+    The fitted IM3 slopes of the transistors lie a little above 3, so the crossing of freely fitted lines
+    moves with the powers chosen and with the time step, while this figure stays where the tones are smallest.
+    """
+    lowest = min(points, key=lambda point: point["p_low"])
+    return {side: intercept(lowest[f"p_{side}"], lowest[f"out_{side}"], lowest[f"im3_{side}"]) for side in SIDES}
 
 
 def intercepts(points):
@@ -168,11 +231,11 @@ def intercepts(points):
     return fits
 
 
-def lowest_side(fits):
+def worse_side(values):
     """The side with the lower intercept, the first one on a tie, or None where a side has none."""
-    if any(fits[side]["iip3_dbm"] is None for side in SIDES):
+    if any(values[side] is None for side in SIDES):
         return None
-    return min(SIDES, key=lambda side: fits[side]["iip3_dbm"])
+    return min(SIDES, key=lambda side: values[side])
 
 
 def step_changes(points, finer):
@@ -200,53 +263,95 @@ def text(value, digits=2):
     return "missing" if value is None else f"{value:.{digits}f}"
 
 
-def report(points, finer, steps, model_iip3, model_reason, title="", netlists=""):
-    """Markdown of the sweep, the fits at both steps and the intercepts, and the list of failures."""
+def microvolts(value):
+    """One decimal, without the sign of a drift that rounds to zero."""
+    return f"{value:.1f}".replace("-0.0", "0.0") if abs(value) < 0.05 else f"{value:.1f}"
+
+
+def short_label(side):
+    return LABELS[side].split(",")[0]
+
+
+def report(points, finer, steps, model_iip3, model_reason, idle=None, idle_reason="", title="", netlists=""):
+    """Markdown of the sweep, the intercepts at both steps, the pad's DC with no tone, and the list of failures."""
     lines = []
     for heading in (title, netlists):
         if heading:
             lines += [heading, ""]
+    lowest_power = (points[0]["p_low"] + points[0]["p_high"]) / 2
     lines += [f"Two equal tones at 2.13 and 2.15 GHz at tt, with the fundamentals and the third-order products "
               f"taken by Fourier over the last 100 ns common period of each run, after 10 ns of settling. "
               f"The bias that iref sets through R_bias has a time constant of 4.3 us, so a shift of the bias "
-              f"by rectification has not built up within the run.", "",
+              f"by rectification has not built up within the run. The pad drift is the pad's average over the "
+              f"last 10 ns of the window less that over its first 10 ns.", "",
               f"| Tone power (dBm) | 2.13 GHz out (dBm) | 2.15 GHz out (dBm) | IM3 at 2.11 GHz (dBm) "
-              f"| IM3 at 2.17 GHz (dBm) | IIP3 at this power alone, 2.11 / 2.17 GHz (dBm) |",
-              "|---|---|---|---|---|---|"]
-    for point in points:
-        alone = [point[f"p_{side}"] + (point[f"out_{side}"] - point[f"im3_{side}"]) / 2 for side in SIDES]
+              f"| IM3 at 2.17 GHz (dBm) | IIP3 at this power alone, 2.11 / 2.17 GHz (dBm) "
+              f"| Pad drift, {steps[0]:g} / {steps[1]:g} steps a cycle (uV) |",
+              "|---|---|---|---|---|---|---|"]
+    for point, fine in zip(points, finer):
+        alone = [intercept(point[f"p_{side}"], point[f"out_{side}"], point[f"im3_{side}"]) for side in SIDES]
         lines.append(f"| {(point['p_low'] + point['p_high']) / 2:.2f} | {point['out_low']:.2f} "
                      f"| {point['out_high']:.2f} | {point['im3_low']:.2f} | {point['im3_high']:.2f} "
-                     f"| {alone[0]:.2f} / {alone[1]:.2f} |")
+                     f"| {alone[0]:.2f} / {alone[1]:.2f} | {microvolts(point['pad_drift'])} / "
+                     f"{microvolts(fine['pad_drift'])} |")
 
+    # HEADLINE
+    headline, finer_headline = customary(points), customary(finer)
     fits, finer_fits = intercepts(points), intercepts(finer)
-    lines += ["", "| Product | Steps a cycle | Fundamental slope | IM3 slope | IIP3 where the fitted lines cross (dBm) |",
-              "|---|---|---|---|---|"]
+    lines += ["", f"The IIP3 is read from lines of slope 1 and 3 through the fundamental and the product at the "
+              f"lowest tone power ({lowest_power:.2f} dBm), for each product. The crossing of freely fitted lines "
+              f"is given beside it for comparison.", "",
+              "| IIP3 (dBm) | Steps a cycle | 2.11 GHz product | 2.17 GHz product | Worse |", "|---|---|---|---|---|"]
+    for label, pair in (("Slope 1 and 3 at the lowest power", (headline, finer_headline)),
+                        ("Crossing of the fitted lines", ({side: fits[side]["iip3_dbm"] for side in SIDES},
+                                                          {side: finer_fits[side]["iip3_dbm"] for side in SIDES}))):
+        for count, values in zip(steps, pair):
+            side = worse_side(values)
+            worse = None if side is None else values[side]
+            lines.append(f"| {label} | {count:g} | {text(values['low'])} | {text(values['high'])} | {text(worse)} |")
+
+    lines += ["", "| Product | Steps a cycle | Fundamental slope | IM3 slope |", "|---|---|---|---|"]
     for side in SIDES:
         for count, fit in zip(steps, (fits[side], finer_fits[side])):
-            lines.append(f"| {LABELS[side]} | {count:g} | {fit['fundamental_slope']:.3f} | {fit['im3_slope']:.3f} "
-                         f"| {text(fit['iip3_dbm'])} |")
-
+            lines.append(f"| {LABELS[side]} | {count:g} | {fit['fundamental_slope']:.3f} | {fit['im3_slope']:.3f} |")
     if any(fit[side]["im3_slope"] > 3 for fit in (fits, finer_fits) for side in SIDES):
-        lines += ["", "An IM3 slope above 3 puts the crossing of the fitted lines below the intercepts "
-                  "at each power alone."]
+        lines += ["", "An IM3 slope above 3 puts the crossing of the fitted lines below the intercept at the "
+                  "lowest power."]
 
-    side = lowest_side(fits)
-    two_tone = None if side is None else fits[side]["iip3_dbm"]
-    difference = None if two_tone is None or model_iip3 is None else two_tone - model_iip3
+    # AGAINST THE MODEL
+    side = worse_side(headline)
+    two_tone = headline[side]
+    difference = None if model_iip3 is None else two_tone - model_iip3
     lines += ["", "| Figure | Value (dBm) | Netlist |", "|---|---|---|",
-              f"| IIP3 from the two tones, worse product, {steps[0]:g} steps a cycle | {text(two_tone)} "
-              f"| extracted core and bias |",
+              f"| IIP3 from the two tones, worse product ({short_label(side)}), {steps[0]:g} steps a cycle "
+              f"| {text(two_tone)} | extracted core and bias |",
               f"| IIP3 from the model | {text(model_iip3)} | model |",
               f"| Two tones less model | {text(difference)} | |"]
 
+    # TIME STEP
     failures = [f"{LABELS[side]}: {failure}" for side in SIDES for failure in fits[side]["failures"]]
     change, side, power = step_changes(points, finer)
+    headline_change = max(abs(finer_headline[side] - headline[side]) for side in SIDES)
     lines += ["", f"The largest change of a product level from {steps[0]:g} to {steps[1]:g} steps a cycle is "
-              f"{change:.2f} dB ({LABELS[side].split(',')[0]} at {power:.1f} dBm)."]
+              f"{change:.2f} dB ({short_label(side)} at {power:.1f} dBm), and the IIP3 at the lowest power "
+              f"moves {headline_change:.2f} dB."]
     if change > STEP_TOLERANCE_DB:
         failures.append(f"the product levels move {change:.2f} dB with the finer step, more than "
                         f"{STEP_TOLERANCE_DB:g} dB")
+
+    # PAD DC WITH NO TONE
+    if idle is not None:
+        lines += ["", f"The same deck with both tones off (`{idle['where']}`) shows whether the pad's DC holds "
+                  f"over the window without drive.", "",
+                  "| Run | Pad average, first 10 ns (mV) | Pad average, last 10 ns (mV) | Drift (uV) |",
+                  "|---|---|---|---|",
+                  f"| No tone | {idle['pad_start']:.3f} | {idle['pad_end']:.3f} | {microvolts(idle['pad_drift'])} |"]
+        if abs(idle["pad_drift"]) > PAD_DRIFT_LIMIT_UV:
+            failures.append(f"with no tone the pad moves {idle['pad_drift']:.1f} uV over the window, more than "
+                            f"{PAD_DRIFT_LIMIT_UV:g} uV")
+    elif idle_reason:
+        failures.append(f"pad DC with no tone missing: {idle_reason}")
+
     if model_iip3 is None:
         failures.append(f"model IIP3 missing: {model_reason}")
     lines += ["", f"{len(failures)} failure{'' if len(failures) == 1 else 's'}."]
@@ -270,11 +375,13 @@ def numbers(text_list, what):
 
 
 def record(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m impadine.twotone record", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m impadine.twotone record",
+                                     description="Write the two-tone record from signoff's values.csv.")
     parser.add_argument("values", help="values.csv of signoff sim on the two_tone bench")
     parser.add_argument("--powers", required=True, help="the tone powers that were set, dBm, comma separated")
     parser.add_argument("--steps", required=True, help="the bench's steps a cycle and the finer check, as 64,128")
     parser.add_argument("--model", required=True, help="model.json of the model bench at the same corner")
+    parser.add_argument("--idle", help="values.csv of the same bench with both tones off")
     parser.add_argument("--config", help="the configuration, to name the netlists")
     parser.add_argument("--title", default="", help="a line printed above the tables")
     parser.add_argument("--output", required=True, help="the record to write")
@@ -288,8 +395,10 @@ def record(arguments):
         runs = read_runs(options.values)
         points, finer = (sweep(runs, count, powers) for count in steps)
         model_iip3, reason = read_model_iip3(options.model)
+        idle, idle_reason = read_idle(options.idle) if options.idle else (None, "")
         names = records.netlists(options.config) if options.config else ""
-        text_out, failures = report(points, finer, steps, model_iip3, reason, options.title, names)
+        text_out, failures = report(points, finer, steps, model_iip3, reason, idle, idle_reason, options.title,
+                                    names)
     except (TwoToneError, records.RecordError) as error:
         # The record still names the failure, so that an old table never stands for a broken run.
         Path(options.output).write_text("\n\n".join(part for part in (options.title, f"No record: {error}.") if part)
@@ -299,7 +408,7 @@ def record(arguments):
     Path(options.output).write_text(text_out)
     sys.stdout.write(text_out)
     if options.csv:
-        write_points(options.csv, points, lowest_side(intercepts(points)) or SIDES[0])
+        write_points(options.csv, points, worse_side(customary(points)))
     return 1 if failures else 0
 
 

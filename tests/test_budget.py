@@ -79,9 +79,10 @@ def test_worst_corner_in_either_order(order):
 # INPUTS
 
 def test_model_figures_are_read():
-    corner, lna = budget.read_model(CASES / "model_tt.json")
+    corner, lna, bench_nf = budget.read_model(CASES / "model_tt.json")
     assert corner == "tt"
     assert (lna.gain_db, lna.nf_db, lna.iip3_dbm) == (15.7, 1.65, -3.0)
+    assert bench_nf == 1.72
 
 
 def test_receiver_at_typical_by_hand():
@@ -96,7 +97,8 @@ def test_receiver_at_typical_by_hand():
 
 @pytest.mark.parametrize("case, message", [
     ("model_never_written.json", "no model figures"),
-    ("model_no_nf.json", "no nf_db"),
+    ("model_no_nf.json", "has no nf_db$"),
+    ("model_no_bench_nf.json", "has no nf_bench_db$"),
     ("model_text_gain.json", "gain_db is '15.7'"),
     ("model_null_iip3.json", "iip3_dbm is None"),
     ("model_no_corner.json", "no corner"),
@@ -147,6 +149,8 @@ def test_command_writes_the_table_with_its_title(tmp_path):
     lines = output.read_text().splitlines()
     assert lines[0] == "Written by a test."
     assert sum(line.startswith(f"| {corner} |") for corner in CORNERS for line in lines) == 4
+    # model and noise bench side by side, then the cascade on the model's figure
+    assert "| tt | 15.70 | 1.65 | 1.72 | -3.00 | 23.70 | 3.25 | -9.74 |" in lines
     assert output.read_text() == done.stdout
 
 

@@ -31,13 +31,20 @@ def sine(time, amplitude, frequency, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def write_case(name, time, output, source=None):
+def pad_voltage(time, drift_per_second=0.0):
+    """0.805 V of bias with 50 mV of each tone on it, and a steady drift."""
+    return 0.805 + drift_per_second * time + sine(time, 0.05, 2.13e9, 0.7) + sine(time, 0.05, 2.15e9, 2.9)
+
+
+def write_case(name, time, output, source=None, pad=None):
     """A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
     if source is None:
         source = sine(time, TONE_AMPLITUDE, 2.13e9) + sine(time, TONE_AMPLITUDE, 2.15e9)
+    if pad is None:
+        pad = pad_voltage(time)
     path = RECORDS / name
-    lines = [" time              v(rfout)          v(source_open)   "]
-    lines += [f" {t: .12e} {o: .9e} {s: .9e}" for t, o, s in zip(time, output, source)]
+    lines = [" time              v(rfout)          v(source_open)    v(rfin)"]
+    lines += [f" {t: .12e} {o: .9e} {s: .9e} {v: .12e}" for t, o, s, v in zip(time, output, source, pad)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -79,13 +86,43 @@ def test_the_last_common_period_is_read():
     assert figures["im3_low_dbm"] == pytest.approx(dbm_into_50(60e-6), abs=0.05)
 
 
+@pytest.mark.parametrize("drift_uv", [90.0, -90.0])
+def test_pad_drift_of_known_size_through_the_tones(drift_uv):
+    # The two 10 ns spans are centred 90 ns apart, so 100 uV every 100 ns gives 90 uV.
+    time = steps()
+    slope = drift_uv * 1e-6 / 90e-9
+    path = write_case(f"two_tone_pad_{drift_uv:+.0f}.dat", time, two_tone_output(time, 60e-6, 60e-6),
+                      pad=pad_voltage(time, slope))
+    figures = twotone.measure(path)
+    assert figures["pad_drift_uv"] == pytest.approx(drift_uv, abs=2)
+    assert figures["pad_start_mv"] == pytest.approx((0.805 + slope * 15e-9) * 1e3, abs=2e-3)
+
+
+def test_no_tone_gives_the_pad_alone():
+    time = steps()
+    silent = np.zeros_like(time)
+    path = write_case("two_tone_no_tone.dat", time, 0.9 + silent, source=silent, pad=0.805 + silent)
+    figures = twotone.measure(path)
+    assert set(figures) == {"pad_start_mv", "pad_end_mv", "pad_drift_uv"}
+    assert figures["pad_start_mv"] == pytest.approx(805, abs=1e-6)
+    assert figures["pad_drift_uv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_one_tone_off_fails():
+    time = steps()
+    path = write_case("two_tone_one_tone.dat", time, two_tone_output(time, 60e-6, 60e-6),
+                      source=sine(time, TONE_AMPLITUDE, 2.13e9))
+    with pytest.raises(twotone.TwoToneError, match="the high tone is off and the other is on"):
+        twotone.measure(path)
+
+
 def test_record_short_of_a_common_period_fails():
     time = steps(stop=105e-9)
     with pytest.raises(twotone.TwoToneError, match="short of one common period"):
         twotone.measure(write_case("two_tone_short.dat", time, two_tone_output(time, 60e-6, 60e-6)))
 
 
-@pytest.mark.parametrize("damage", ["word", "field", "column"])
+@pytest.mark.parametrize("damage", ["word", "field", "column", "pad"])
 def test_garbled_record_fails(damage):
     time = steps()
     path = write_case(f"two_tone_garbled_{damage}.dat", time, two_tone_output(time, 60e-6, 60e-6))
@@ -95,8 +132,10 @@ def test_garbled_record_fails(damage):
         lines[middle] = lines[middle].replace("e-", "x-", 1)
     elif damage == "field":
         lines[middle] = " ".join(lines[middle].split()[:2])
-    else:
+    elif damage == "column":
         lines[0] = lines[0].replace("v(source_open)", "v(src)")
+    else:
+        lines[0] = lines[0].replace("v(rfin)", "v(pad)")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(twotone.TwoToneError):
         twotone.measure(path)
@@ -127,8 +166,24 @@ def test_intercept_from_known_slopes(case, low, high, lower):
     assert fits["high"]["iip3_dbm"] == pytest.approx(high, abs=1e-3)
     assert fits["low"]["fundamental_slope"] == pytest.approx(1.0, abs=1e-3)
     assert fits["low"]["im3_slope"] == pytest.approx(3.0, abs=1e-3)
-    assert twotone.lowest_side(fits) == lower
+    assert twotone.worse_side({side: fits[side]["iip3_dbm"] for side in twotone.SIDES}) == lower
     assert not fits["low"]["failures"] and not fits["high"]["failures"]
+
+
+@pytest.mark.parametrize("case, low, high, worse, crossing", [
+    ("values_curved_high_worse.csv", -2.6605, -2.9405, "high", -5.3158),
+    ("values_curved_low_worse.csv", -2.9105, -2.6905, "low", -5.2880),
+])
+def test_customary_intercept_at_the_lowest_power(case, low, high, worse, crossing):
+    # Slopes of 0.99 and 3.15, the runs listed from the highest power down. In the first case the lines through
+    # the points at -35.007 dBm cross at -35.007 + (-19.307 + 84.0) / 2 for 2.11 GHz and at
+    # -35.007 + (-19.367 + 83.5) / 2 for 2.17 GHz, and the second swaps the products.
+    points = sweep(case)
+    headline = twotone.customary(points)
+    assert headline["low"] == pytest.approx(low, abs=1e-3)
+    assert headline["high"] == pytest.approx(high, abs=1e-3)
+    assert twotone.worse_side(headline) == worse
+    assert twotone.intercepts(points)[worse]["iip3_dbm"] == pytest.approx(crossing, abs=1e-3)
 
 
 def test_slope_far_from_three_is_a_failure_and_kept():
@@ -149,6 +204,7 @@ def test_finer_step_is_compared_run_by_run():
     ("values_never_written.csv", "no values file"),
     ("values_garbled.csv", "not a number"),
     ("values_missing_im3.csv", "no im3_high at tt p_tone_dbm=-30.0 steps_per_cycle=64.0"),
+    ("values_idle.csv", "no p_low, p_high, out_low, out_high, im3_low, im3_high at tt tone_scale=0.0"),
 ])
 def test_bad_values_fail(case, message):
     with pytest.raises(twotone.TwoToneError, match=message):
@@ -182,18 +238,47 @@ def record(values, model, output, *more):
 
 def test_record_beside_the_model(tmp_path):
     output = tmp_path / "two_tone.md"
-    done = record(CASES / "values_high_side_lower.csv", CASES / "model_tt.json", output, "--csv", tmp_path / "points.csv")
+    done = record(CASES / "values_high_side_lower.csv", CASES / "model_tt.json", output,
+                  "--idle", CASES / "values_idle.csv", "--csv", tmp_path / "points.csv")
     assert done.returncode == 0, done.stderr
     points = (tmp_path / "points.csv").read_text().splitlines()
     assert points[0] == "p_tone_dbm,fundamental_dbm,im3_dbm"
     assert points[2] == "-30.0070,-14.3670,-67.3810"
     text = output.read_text()
     assert text.splitlines()[0] == "Written by a test."
-    assert "| IIP3 from the two tones, worse product, 64 steps a cycle | -3.50 |" in text
+    assert "| Slope 1 and 3 at the lowest power | 64 | -3.00 | -3.50 | -3.50 |" in text
+    assert "| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -3.50 |" in text
     assert "| IIP3 from the model | -3.00 | model |" in text
     assert "| Two tones less model | -0.50 | |" in text
     assert "from 64 to 128 steps a cycle is 0.10 dB" in text
+    assert "| No tone | 804.907 | 804.907 | 0.1 |" in text
+    assert "| -30.01 | -14.31 | -14.37 | -68.32 | -67.38 | -3.00 / -3.50 | 1.5 / 1.2 |" in text
     assert "0 failures." in text
+
+
+@pytest.mark.parametrize("case, lines", [
+    ("values_curved_high_worse.csv", [
+        "| Slope 1 and 3 at the lowest power | 64 | -2.66 | -2.94 | -2.94 |",
+        "| Slope 1 and 3 at the lowest power | 128 | -2.61 | -2.89 | -2.89 |",
+        "| Crossing of the fitted lines | 64 | -5.06 | -5.32 | -5.32 |",
+        "| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -2.94 |",
+        "| Two tones less model | 0.06 | |",
+        "-35.0070,-19.3670,-83.5000"]),
+    ("values_curved_low_worse.csv", [
+        "| Slope 1 and 3 at the lowest power | 64 | -2.91 | -2.69 | -2.91 |",
+        "| Crossing of the fitted lines | 64 | -5.29 | -5.08 | -5.29 |",
+        "| IIP3 from the two tones, worse product (2.11 GHz), 64 steps a cycle | -2.91 |",
+        "| Two tones less model | 0.09 | |",
+        "-35.0070,-19.3070,-83.5000"]),
+])
+def test_record_headline_is_the_customary_figure(tmp_path, case, lines):
+    output = tmp_path / "two_tone.md"
+    done = record(CASES / case, CASES / "model_tt.json", output, "--csv", tmp_path / "points.csv")
+    assert done.returncode == 0, done.stderr
+    text = output.read_text() + (tmp_path / "points.csv").read_text()
+    for line in lines:
+        assert line in text
+    assert "the IIP3 at the lowest power moves 0.05 dB" in text
 
 
 def test_missing_model_is_written_and_fails(tmp_path):
@@ -202,8 +287,23 @@ def test_missing_model_is_written_and_fails(tmp_path):
     assert done.returncode == 1
     text = output.read_text()
     assert "| IIP3 from the model | missing | model |" in text
-    assert "| IIP3 from the two tones, worse product, 64 steps a cycle | -3.50 |" in text
+    assert "| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -3.50 |" in text
     assert "1 failure." in text
+
+
+@pytest.mark.parametrize("idle, message", [
+    ("values_idle_drifting.csv", "with no tone the pad moves 100.0 uV over the window, more than 50 uV"),
+    ("values_idle_no_end.csv", "pad DC with no tone missing: no pad_end at tt tone_scale=0.0"),
+    ("values_idle_never_written.csv", "pad DC with no tone missing: no values file"),
+    ("values_high_side_lower.csv", "pad DC with no tone missing: no pad_start, pad_end at tt p_tone_dbm=-35.0"),
+])
+def test_pad_without_tone_is_written_and_fails(tmp_path, idle, message):
+    output = tmp_path / "two_tone.md"
+    done = record(CASES / "values_high_side_lower.csv", CASES / "model_tt.json", output, "--idle", CASES / idle)
+    assert done.returncode == 1
+    text = output.read_text()
+    assert message in text
+    assert "| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -3.50 |" in text
 
 
 @pytest.mark.parametrize("case, message", [

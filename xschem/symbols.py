@@ -1,5 +1,3 @@
-"""Types out the box symbol of each leaf cell, pins in the order of its schematic's ports."""
-
 from pathlib import Path
 
 CELLS = {

@@ -47,6 +47,17 @@ With `en` low the core and the mirror are off, and the reference current still f
 
 The figures come from `signoff sim signoff/impadine.toml supply --corner CORNER` on the extracted netlist (at tt with `--samples 0`).
 
+With `en` low the core is off and its input is no longer matched, so most of the source's power is reflected and the signal leaks through at about -25 dB.
+
+| Corner | S11 at 2.14 GHz | S21 at 2.14 GHz | S12 at 2.14 GHz | S22 at 2.14 GHz | vdd plus iref |
+|---|---|---|---|---|---|
+| tt | -2.2 dB | -25.7 dB | -25.6 dB | -10.9 dB | 100.0 uA |
+| slow_hot | -2.3 dB | -27.1 dB | -27.0 dB | -15.4 dB | 100.0 uA |
+| slow_cold | -2.3 dB | -27.4 dB | -27.2 dB | -16.0 dB | 100.0 uA |
+| fast_cold | -2.0 dB | -24.6 dB | -24.4 dB | -7.7 dB | 100.0 uA |
+
+These figures come from `make enable-off`, which runs `signoff sim records/enable_off.toml enable_off --samples 0` (`benches/enable_off.sp`, the board network of every bench with `en` held at 0 V) on the extracted netlist and writes `records/enable_off.md`.
+
 ## Board network
 
 Every figure in this datasheet is simulated with this network, and a board must hold it to see them.
@@ -167,7 +178,7 @@ The lowest supply current of the crossings is 3.61 mA, at ss with res and cap lo
 
 ## Mismatch
 
-The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.15 to 0.24 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
+The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.15 to 0.25 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
 
 ## Layout
 
