@@ -1,4 +1,4 @@
-Impadine with the enable held low: S-parameters at 2.14 GHz and supply current
+Impadine S-parameters at 2.14 GHz and supply current with the enable held low
 
 .include ../spice/lna.spice
 .include ../spice/board.spice
@@ -35,7 +35,7 @@ echo "s12_db = $&s12_db"
 echo "s22_db = $&s22_db"
 
 * SUPPLY CURRENT
-* Read from a transient, because a failed operating point would silently stand in for the DC one.
+* Taken from a transient, because ngspice silently replaces a failed operating point with a transient one.
 save i(vsupply)
 run
 let idd = -i(vsupply)

@@ -27,10 +27,11 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 * sets through the mirror, the replica and R_bias. The tone then starts at zero phase. The input network and
 * the output tank settle within 3 ns at every corner, and tone.py reads the whole cycles after 10 ns.
 .param t_step = {1/(64*f_tone)}
-* Under drive, charge leaks onto the pad behind R_bias at the default tolerances, and the pad's average
-* drifts by about 0.1 mV every 100 ns. These hold it.
-.options reltol=1e-4 vntol=1e-8 chgtol=1e-18
 .tran {t_step} 30n 0 {t_step}
+
+* At the default tolerances charge leaks onto the pad behind R_bias under drive, and its average climbs
+* about 0.1 mV every 100 ns, so the tolerances are tightened.
+.options reltol=1e-4 vntol=1e-8 chgtol=1e-18
 
 .control
 set num_threads=1

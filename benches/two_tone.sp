@@ -39,6 +39,8 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 
 * At the default tolerances charge leaks onto the pad behind R_bias under drive. Its average then climbs
 * about 0.1 mV every 100 ns and the IM3 products of the two sides part, so the tolerances are tightened.
+* The leak still grows with the number of steps, to about 30 uV over the window at half the step and
+* -25 dBm, which reltol=1e-5 removes at twice the run time.
 .options reltol=1e-4 vntol=1e-8 chgtol=1e-18
 
 .control

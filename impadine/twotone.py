@@ -265,7 +265,8 @@ def text(value, digits=2):
 
 def microvolts(value):
     """One decimal, without the sign of a drift that rounds to zero."""
-    return f"{value:.1f}".replace("-0.0", "0.0") if abs(value) < 0.05 else f"{value:.1f}"
+    rounded = f"{value:.1f}"
+    return "0.0" if rounded == "-0.0" else rounded
 
 
 def short_label(side):

@@ -230,6 +230,11 @@ def test_run_at_another_power_fails():
 
 # RECORD
 
+@pytest.mark.parametrize("value, shown", [(-8.99e-8, "0.0"), (0.04, "0.0"), (-0.06, "-0.1"), (32.17, "32.2")])
+def test_drift_in_microvolts(value, shown):
+    assert twotone.microvolts(value) == shown
+
+
 def record(values, model, output, *more):
     return subprocess.run([sys.executable, "-m", "impadine.twotone", "record", str(values), f"--powers={POWERS}",
                            "--steps=64,128", "--model", str(model), "--title", "Written by a test.",

@@ -109,13 +109,13 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 |---|---|---|
 | `make crossings` | sp, noise and supply at the corners that the locked set leaves out: ss with res and cap low and `pad_scale` 0.85, ff with res and cap high and `pad_scale` 1.15, each at -40 and 85 C, ff at 85 C and 1.7 V, and ss at -40 C and 1.9 V (`records/crossings.toml`) | `records/crossings.md` |
 | `make coupling` | sp at every corner with the coupling between the grounds doubled (another 180 fF between them and 60 fF to vdd), with 100, 10 and 1 ohm across them, and with 1 nH ground leads (`records/coupling.toml`) | `records/coupling.md` |
-| `make two-tone` | two equal tones at 2.13 and 2.15 GHz through the whole circuit at tt, extracted, at -35, -30 and -25 dBm a tone and at two time steps, IM3 by Fourier over the last whole 100 ns common period (`records/two_tone.toml`, `impadine/twotone.py`), beside the model bench at tt | `records/two_tone.md` |
+| `make two-tone` | two equal tones at 2.13 and 2.15 GHz through the whole circuit at tt, extracted, at -35, -30 and -25 dBm a tone and at two time steps, IM3 by Fourier over the last whole 100 ns common period, and once with both tones off for the pad's DC (`records/two_tone.toml`, `impadine/twotone.py`), beside the model bench at tt | `records/two_tone.md` |
 | `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
 | `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
 On the extracted cells every crossing meets every row (S11 is -11.8 dB at worst, at ff, cap high and 85 C), and mu stays above 1.04 with twice the coupling. A join of 10 ohm or 1 ohm across the grounds and 1 nH ground leads take mu below 1, and stand as listed misses. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts.
 
-The two-tone IM3 slopes are 3.11 to 3.16, a little steeper than 3, so the crossing of the fitted lines lies at -5.19 dBm for the worse product, 1.88 dB below the model's -3.31 dBm. The intercepts at each power alone are -2.6 to -3.7 dBm and bracket the model's. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
+The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 through the fundamental and the third-order product at the lowest tone power, for each product. With the input ESD diodes it is -2.84 dBm at tt for the worse product (2.17 GHz) and -2.60 dBm for the other, and it moves 0.15 dB at half the time step. The model's IIP3 at tt, -3.31 dBm from the run before the diodes, lies 0.47 dB below it, so the model is the more cautious of the two. The IM3 slopes are 3.08 to 3.12, so the crossing of freely fitted lines lies 1.4 to 2.0 dB lower and moves 0.25 dB with the step, and the record gives it only for comparison. The run with both tones off holds the pad's DC to far below a microvolt, and the tones move it by 2 to 5 uV over the window at the bench's step (10 to 32 uV at half of it). `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 
 ## Benches
 

@@ -153,12 +153,14 @@ Two-tone points of the extracted transistors at tt (`make two-tone`) beside the 
 
 The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB band filter and a mixer of 10 dB gain, 12 dB noise figure and +5 dBm IIP3 (`make budget`, `records/budget.md`, where each figure has its source). Both stages behind the amplifier are assumptions, because no reference document gives their figures.
 
-| Corner | Receiver noise figure | Receiver IIP3 |
-|---|---|---|
-| tt | 3.18 dB | -9.84 dBm |
-| slow_hot | 4.08 dB | -8.68 dBm |
-| slow_cold | 3.29 dB | -9.45 dBm |
-| fast_cold | 2.41 dB | -11.06 dBm |
+| Corner | Amplifier noise figure, model | Amplifier noise figure, noise bench | Receiver noise figure | Receiver IIP3 |
+|---|---|---|---|---|
+| tt | 1.58 dB | 1.63 dB | 3.18 dB | -9.84 dBm |
+| slow_hot | 2.16 dB | 2.24 dB | 4.08 dB | -8.68 dBm |
+| slow_cold | 1.37 dB | 1.43 dB | 3.29 dB | -9.45 dBm |
+| fast_cold | 1.06 dB | 1.10 dB | 2.41 dB | -11.06 dBm |
+
+The cascade takes the model's noise figure, which reads 0.04 to 0.08 dB below the noise bench on the transistors of the same run.
 
 The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.9 dBm, are met at every corner. A duplexer ahead of the amplifier takes its loss from the noise-figure margin.
 

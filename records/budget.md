@@ -1,13 +1,13 @@
-Written by make budget from records/budget.toml and signoff sim signoff/impadine.toml model --samples 0.
+Written by make budget from records/budget.toml and signoff sim signoff/impadine.toml model --samples 0, run on a copy of commit 475896c (before the input ESD diodes) with this commit's model sweep options and budget script, because with the diodes the model bench's sweep stops above -14 dBm.
 
-LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/impadine.toml model`). The stages behind it are the assumptions below.
+LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/impadine.toml model`). The noise bench's figure on the transistors, from the same run, stands beside the model's, and the cascade uses the model's. The stages behind the LNA are the assumptions below.
 
-| Corner | LNA gain (dB) | LNA NF (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
-|---|---|---|---|---|---|---|
-| tt | 15.75 | 1.58 | -3.31 | 23.75 | 3.18 | -9.84 |
-| slow_hot | 14.23 | 2.16 | -3.22 | 22.23 | 4.08 | -8.68 |
-| slow_cold | 15.02 | 1.37 | -3.92 | 23.02 | 3.29 | -9.45 |
-| fast_cold | 17.16 | 1.06 | -3.80 | 25.16 | 2.41 | -11.06 |
+| Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.75 | 1.58 | 1.63 | -3.31 | 23.75 | 3.18 | -9.84 |
+| slow_hot | 14.23 | 2.16 | 2.24 | -3.23 | 22.23 | 4.08 | -8.68 |
+| slow_cold | 15.02 | 1.37 | 1.43 | -3.92 | 23.02 | 3.29 | -9.45 |
+| fast_cold | 17.16 | 1.06 | 1.10 | -3.80 | 25.16 | 2.41 | -11.06 |
 
 | Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |
 |---|---|---|---|---|
