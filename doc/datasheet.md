@@ -47,7 +47,7 @@ With `en` low the core and the mirror are off, and the reference current still f
 
 The figures come from `signoff sim signoff/impadine.toml supply --corner CORNER` on the extracted netlist (at tt with `--samples 0`).
 
-With `en` low the core is off and its input is no longer matched, so most of the source's power is reflected and the signal leaks through at about -25 dB.
+The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -25 dB.
 
 | Corner | S11 at 2.14 GHz | S21 at 2.14 GHz | S12 at 2.14 GHz | S22 at 2.14 GHz | vdd plus iref |
 |---|---|---|---|---|---|
