@@ -29,6 +29,10 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 .param t_step = {1/(64*f_tone)}
 .tran {t_step} 30n 0 {t_step}
 
+* At the default tolerances charge leaks onto the pad behind R_bias under drive, and its average climbs
+* about 0.1 mV every 100 ns, so the tolerances are tightened.
+.options reltol=1e-4 vntol=1e-8 chgtol=1e-18
+
 .control
 set num_threads=1
 set wr_singlescale
