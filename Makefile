@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling enable-off datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling enable-off esd-size down-diode-ground datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -106,6 +106,37 @@ coupling: netlists extract
 	  $(COUPLING_CASES:%=--values - build/records/coupling_%.csv) > records/coupling.md
 
 # S-parameters at 2.14 GHz and the supply current with en held low, at every corner, for the datasheet.
+# Every diode of lna_padcap's schematic scaled, from a quarter to four times the drawn size, at tt.
+ESD_SCALES := 0.25 0.5 1 2 4
+ESD_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,s11,s21,nf
+
+esd-size: netlists extract
+	@mkdir -p build/records/esd_size
+	@set -e; for scale in $(ESD_SCALES); do \
+	  python3 -m impadine.esdscale build/netlist/subckt/lna_padcap.spice $$scale build/records/esd_size/lna_padcap_$$scale.spice; \
+	  rm -rf build/signoff/esd_size_$$scale; \
+	  signoff sim -D padcap=build/records/esd_size/lna_padcap_$$scale.spice records/pad_network.toml esd sp noise \
+	    --corner tt --samples 0 --out build/signoff/esd_size_$$scale || [ $$? = 1 ]; \
+	done
+	python3 -m impadine.records records/pad_network.toml $(ESD_ROWS) \
+	  --title "Written by make esd-size from signoff sim records/pad_network.toml esd sp noise --corner tt, every diode of lna_padcap's schematic scaled by the factor in the first column." \
+	  $(foreach scale,$(ESD_SCALES),--values "diodes x$(scale)" build/signoff/esd_size_$(scale)/spec/values.csv) > records/esd_size.md
+
+# The down diode's anode in the p-substrate on vss_out, against the built one in the vss_in p-well.
+down-diode-ground: netlists extract
+	@mkdir -p build/records/down_diode
+	sed '/^XD_down /s/^XD_down vss pad /XD_down sub pad /' build/netlist/subckt/lna_padcap.spice > build/records/down_diode/lna_padcap_sub.spice
+	@grep -q '^XD_down sub pad ' build/records/down_diode/lna_padcap_sub.spice
+	@set -e; for ground in vss sub; do \
+	  padcap=build/netlist/subckt/lna_padcap.spice; [ $$ground = vss ] || padcap=build/records/down_diode/lna_padcap_sub.spice; \
+	  rm -rf build/signoff/down_diode_$$ground; \
+	  signoff sim -D padcap=$$padcap records/pad_network.toml sp esd --samples 0 --out build/signoff/down_diode_$$ground || [ $$? = 1 ]; \
+	done
+	python3 -m impadine.records records/pad_network.toml mu,mu_floor,s11,s21,esd_negative_vss_in,esd_negative_vss_out \
+	  --title "Written by make down-diode-ground from signoff sim records/pad_network.toml sp esd, lna_padcap's schematic with the down diode's anode on vss (vss_in, as built) and on sub (vss_out)." \
+	  --values "anode on vss_in" build/signoff/down_diode_vss/spec/values.csv \
+	  --values "anode on vss_out" build/signoff/down_diode_sub/spec/values.csv > records/down_diode_ground.md
+
 enable-off: netlists extract
 	rm -f build/signoff/enable_off.sim.enable_off/spec/values.csv
 	signoff sim records/enable_off.toml enable_off --samples 0 || [ $$? = 1 ]

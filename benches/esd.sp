@@ -6,13 +6,15 @@ Impadine HBM zaps of 2 kV at rfin against vdd, vss_in and vss_out in both polari
 * The vdd to ground clamp belongs to the pad ring of the chip that places the IP, not to the IP. It stands
 * here as what the IP needs of it: no current below its holding voltage, then its on-resistance, and a body
 * diode the other way. The holding voltage sits above the 1.9 V supply, so the clamp can't latch. Its knee
-* is a diode of emission coefficient 0.1, which adds 0.09 V at 1.33 A.
+* is a diode of emission coefficient 0.1, which adds 0.09 V at 1.33 A. Both diodes are held at 27 C, so
+* that the clamp is the same at every corner; the knee's saturation current would otherwise grow by 1e32
+* at 85 C and short vdd to vss_out.
 .param clamp_hold=2.0 clamp_on_ohm=1.0
 .subckt ring_clamp vdd vss
-d_on vdd knee clamp_knee
+d_on vdd knee clamp_knee temp=27
 v_hold knee hold dc {clamp_hold}
 r_on hold vss {clamp_on_ohm}
-d_body vss vdd clamp_body
+d_body vss vdd clamp_body temp=27
 .model clamp_knee d(is=1e-15 n=0.1)
 .model clamp_body d(is=1e-15 n=1 rs={clamp_on_ohm})
 .ends

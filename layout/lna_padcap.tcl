@@ -63,13 +63,15 @@ proc p_stripe {x} {
 }
 
 # PLACEMENT
-# Left to right: D_gnd_out in the p-substrate, the vss p-well over deep n-well with D_gnd_in and
-# D_down, then D_up in the vdd n-well, which is also the ring that isolates the p-well. The pad
-# stripes keep 1 um from their taps. Their sidewall to the taps is then about 3 fF, against 25 fF
-# of their own fringe, and at 0.5 um it would be 10 fF.
+# Left to right: D_gnd_out and D_gnd_in, each in an n-well island in the p-substrate, then the vss
+# p-well over deep n-well with D_down, then D_up in the vdd n-well, which is also the ring that
+# isolates the p-well. The pad stripes keep 1 um from their taps. Their sidewall to the taps is then
+# about 3 fF, against 25 fF of their own fringe, and at 0.5 um it would be 10 fF.
 set gap 0.5
 set pad_gap 1.0
-set x 0.0
+set island_space 1.6        ;# n-well to n-well at different potentials, with margin
+set deep_space 4.6          ;# deep n-well to an n-well not joined to it needs 4.5 um
+set x 1.0
 set elements {}
 proc add {kind net width {space 0}} {
     global x elements
@@ -77,20 +79,22 @@ proc add {kind net width {space 0}} {
     lappend elements [list $kind $net $x]
     set x [+ $x $width]
 }
-add ptap sub $tap_width
-foreach _ {1 2} {
-    add n_stripe vss $n_width $gap
-    add ptap sub $tap_width $gap
+set islands {}
+foreach {stripe_net well_net} {sub vss vss sub} {
+    set island_left [- $x 0.18]
+    add ntap $well_net $tap_width
+    foreach _ {1 2} {
+        add p_stripe $stripe_net $p_width $gap
+        add ntap $well_net $tap_width $gap
+    }
+    lappend islands [list $island_left [+ $x 0.18]]
+    set x [+ $x 0.36 $island_space]
 }
-set substrate_right $x
-set well_left [+ $x 0.2]
+set x [+ $x [- $deep_space $island_space]]
+set well_left [- $x 0.2]
 set deep_left [+ $well_left 0.4]
 set hole_left [+ $deep_left 1.03]
 add ptap vss $tap_width [- $hole_left $x -0.2]
-foreach _ {1 2} {
-    add n_stripe sub $n_width $gap
-    add ptap vss $tap_width $gap
-}
 foreach _ {1 2 3 4} {
     add n_stripe pad $n_width $pad_gap
     add ptap vss $tap_width $pad_gap
@@ -110,15 +114,20 @@ set hole_top [+ $length 0.5]
 rect dnwell $deep_left [- $hole_bottom 1.03] $deep_right [+ $hole_top 1.03]
 rect nwell $well_left [- $hole_bottom 1.43] $well_right [+ $hole_top 1.43]
 rect pwell $hole_left $hole_bottom $hole_right $hole_top
+foreach island $islands {
+    lassign $island left right
+    rect nwell $left -0.18 $right [+ $length 0.18]
+}
 
-# Only sub taps the p-substrate: a ring around the cell, its left side on D_gnd_out's outer tap
+# Only sub taps the p-substrate, by a ring around the cell
+set ring_left 0.0
 set ring_bottom [- $hole_bottom 1.43 0.335]
 set ring_top [+ $hole_top 1.43 0.335]
 set ring_right [+ $well_right 0.335]
-tap_path psd psc [list 0.485 $ring_bottom $ring_right $ring_bottom $ring_right $ring_top 0.485 $ring_top 0.485 $ring_bottom]
+tap_path psd psc [list $ring_left $ring_bottom $ring_right $ring_bottom $ring_right $ring_top $ring_left $ring_top $ring_left $ring_bottom]
 
 # STRAPS
-# vss and vdd meet their taps (and D_gnd_out's vss stripes) at both ends, on buses beyond the stripes,
+# vss and vdd meet their taps and stripes at both ends, on buses beyond the stripes,
 # so that no vss or vdd metal crosses a pad stripe. pad and sub cross on metal2 straps in rows, via1
 # under each crossing. Each pad strap adds about 6 fF to the pad and S11 has little margin left at
 # slow_hot, so there are only two, a quarter of the length from each end.

@@ -154,8 +154,8 @@ def test_the_schematic_contacts_are_those_drawn():
     for path in (gds, netlist):
         assert path.is_file(), f"{path} is missing; run make layout netlists"
     drawn = drawn_diodes(gds)
-    where = {"XD_down": ("n", "pad", True), "XD_up": ("p", "pad", True), "XD_gnd_in": ("n", "sub", True),
-             "XD_gnd_out": ("n", "vss", False)}
+    where = {"XD_down": ("n", "pad", True), "XD_up": ("p", "pad", True), "XD_gnd_in": ("p", "vss", False),
+             "XD_gnd_out": ("p", "sub", False)}
     assert set(drawn) == set(where.values())
     lines = {line.split()[0]: line for line in netlist.read_text().splitlines() if diodes.is_diode(line)}
     assert set(lines) == set(where)
