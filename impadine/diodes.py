@@ -1,12 +1,3 @@
-"""Series resistance of each kit diode in an extracted netlist, taken from the schematic's rs_int.
-
-A capacitance-only extraction gives a diode its area and perimeter alone, and the kit's card has no series
-resistance of its own worth keeping. The schematic carries the contacts and diffusion of the drawn stripes
-in rs_int, in ohm um^2, which the card divides by the area. Magic extracts each drawn stripe as a diode of
-its own, so every extracted diode of the same model between the same two nets gets the schematic's rs_int,
-and their areas and perimeters must add up to the schematic's.
-"""
-
 import re
 import sys
 from collections import defaultdict
@@ -56,7 +47,11 @@ def schematic_diodes(text):
 
 
 def add_series(extracted, schematic):
-    """The extracted netlist with rs_int written onto each diode."""
+    """The extracted netlist with rs_int written onto each diode.
+
+    rs_int is in ohm um^2, which the card divides by the area, so every stripe that Magic extracts as a diode
+    of its own between the same two nets carries the schematic's value, and their sizes must add up to it.
+    """
     series, wanted = schematic_diodes(schematic)
     lines, sizes = [], defaultdict(lambda: [0.0, 0.0])
     for line in logical_lines(extracted):

@@ -1,10 +1,3 @@
-"""Head resistance of each res_generic_po in an extracted netlist, taken from the schematic's r parameter.
-
-The kit's res_generic_po card is its body alone, and a capacitance-only extraction gives only w and l. The
-schematic carries the heads that the kit's generator draws (contacts and plain poly) in r, and LVS matches
-every drawn resistor to one of the schematic's by its w and l, so the same r is written onto it here.
-"""
-
 import re
 import sys
 from collections import Counter
@@ -59,7 +52,11 @@ def schematic_heads(text):
 
 
 def add_heads(extracted, schematic):
-    """The extracted netlist with r written onto each res_generic_po."""
+    """The extracted netlist with r written onto each res_generic_po.
+
+    The card is the body alone and the extraction keeps only w and l, so the heads that the schematic
+    carries in r go onto each drawn resistor that LVS matches to it by size.
+    """
     heads, wanted = schematic_heads(schematic)
     lines, counts = [], Counter()
     for line in logical_lines(extracted):
