@@ -19,21 +19,23 @@ T {1.17 pF: with C2 and the drain, resonates Ld at 2.14 GHz} 30 -40 0 0 0.25 0.2
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=d}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2
-W=27
-L=27
+W=29
+L=29
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.48 pF, plus the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm} 30 160 0 0 0.25 0.25 {}
+T {1.70 pF, plus the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm.
+Above the band it ties rfout to vss_out, which keeps mu up near the ground-lead resonance} 30 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R_leak
-W=2
+W=4
 L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {1 kohm: loss at the output below the band lifts mu there, for 0.2 dB of gain} 630 160 0 0 0.25 0.25 {}
+T {430 ohm: loss at the output lifts mu below and in the band, where the ground returns
+couple the output back to the input} 630 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 600 170 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 600 230 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l9 lab=vss}
