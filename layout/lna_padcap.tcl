@@ -83,10 +83,8 @@ set islands {}
 foreach {stripe_net well_net} {sub vss vss sub} {
     set island_left [- $x 0.18]
     add ntap $well_net $tap_width
-    foreach _ {1 2} {
-        add p_stripe $stripe_net $p_width $gap
-        add ntap $well_net $tap_width $gap
-    }
+    add p_stripe $stripe_net $p_width $gap
+    add ntap $well_net $tap_width $gap
     lappend islands [list $island_left [+ $x 0.18]]
     set x [+ $x 0.36 $island_space]
 }
@@ -164,6 +162,14 @@ foreach net {pad sub} rows [list $pad_rows $sub_rows] {
     foreach y $rows {
         rect m2 [min {*}$ends] [- $y [/ $strap_height 2]] [max {*}$ends] [+ $y [/ $strap_height 2]]
     }
+}
+# The substrate ring meets the sub straps on its left side
+foreach y $sub_rows {
+    set y0 [- $y [/ $strap_height 2]]
+    set y1 [+ $y [/ $strap_height 2]]
+    rect m1 [- $ring_left 0.2] $y0 [+ $ring_left 0.2] $y1
+    rect via1 [- $ring_left 0.13] [+ $y0 0.03] [+ $ring_left 0.13] [- $y1 0.03]
+    rect m2 [- $ring_left 0.2] $y0 [min {*}[dict get $spans sub]] $y1
 }
 foreach net {vss vdd} {
     set ends [dict get $spans $net]

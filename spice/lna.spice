@@ -18,9 +18,9 @@ c_shield vss sub {180f*pad_scale}
 * AMPLIFIER
 * The degenerated cascode from the pad inwards, without the pad's shunt elements.
 .subckt lna_amp pad rfout vdd vss_in vss_out
-* Ls of 1.2 nH holds mu above 1.05 with ground returns of up to 0.82 nH each. It lowers M1's gain above the
-* band, where the two returns resonate with the couplings between the grounds.
-.param f_center=2.14g q_onchip=8 ls_value=1.2n ld_value=5n
+* Ls of 1.3 nH holds mu above 1.05 with ground returns of up to 0.75 nH each. It lowers M1's gain near
+* 5.6 GHz, where the two returns resonate with the couplings between the grounds.
+.param f_center=2.14g q_onchip=8 ls_value=1.3n ld_value=5n
 * strap from the layout: M1's met1 and met2 straps fed from the cell's left edge, and one mcon at each finger end
 xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.67
 xcore g s d vdd vss_in vss_out lna_core

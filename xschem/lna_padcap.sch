@@ -35,23 +35,23 @@ C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=pad}
 C {sky130_fd_pr/diode.sym} 0 400 0 0 {name=D_gnd_out
 model=diode_pd2nw_05v5
-area=25.2
-perim=82.52
+area=12.6
+perim=41.26
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
-rs_int="'25.2*(3.16*sw_rcn/232 + sw_rcn/522 + sw_rdp*0.03/40)'"}
-T {ground pair, sub to vss: 2 p+ stripes of 0.63 by 20 um on sub in an n-well island on vss. Its capacitance
+rs_int="'12.6*(3.16*sw_rcn/116 + sw_rcn/348 + sw_rdp*0.03/20)'"}
+T {ground pair, sub to vss: one p+ stripe of 0.63 by 20 um on sub in an n-well island on vss. Its capacitance
 couples the grounds, so it is kept small. p+ in n-well, because the n+ to p-well card's sidewall
 charge has a kink at 0.1 V forward, where the ground bounce under a strong tone stopped transients} 30 360 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 370 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 0 430 0 0 {name=l6 lab=sub}
 C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=D_gnd_in
 model=diode_pd2nw_05v5
-area=25.2
-perim=82.52
+area=12.6
+perim=41.26
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
-rs_int="'25.2*(3.16*sw_rcn/232 + sw_rcn/522 + sw_rdp*0.03/40)'"}
+rs_int="'12.6*(3.16*sw_rcn/116 + sw_rcn/348 + sw_rdp*0.03/20)'"}
 T {ground pair, vss to sub: p+ on vss in an n-well island on sub} 30 560 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 570 0 0 {name=l7 lab=sub}
 C {lab_pin.sym} 0 630 0 0 {name=l8 lab=vss}
