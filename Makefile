@@ -79,7 +79,7 @@ typical: netlists model extract
 # with 1 where a row is missed, which the table shows, and the table fails where a figure is missing.
 
 CROSSING_BENCHES := sp noise supply
-COUPLING_CASES := none c_grounds_extra=180f,c_well_extra=60f r_join=100 r_join=10 r_join=1 l_ground=1n
+COUPLING_CASES := none c_grounds_extra=180f,c_well_extra=60f c_grounds_extra=250f,c_well_extra=60f r_join=100 r_join=10 r_join=1 l_ground=1n
 
 crossings: netlists extract
 	@mkdir -p build/records

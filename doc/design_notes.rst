@@ -120,6 +120,91 @@ trials of a resistor value or a snubber edited a scratch copy of the extracted n
   keep, and its first run on the extracted bias failed at every corner. ``impadine/noiseshare.py`` now finds
   the res_high_po of ``lna_bias`` by kind and fails unless they form one chain from ``vg``.
 
+Input ESD and the pad network
+-----------------------------
+
+The runs in this section simulate ``lna_core`` and ``lna_bias`` as extracted, and ``lna_padcap`` as extracted
+once it was drawn. Trials with the string and with the clamp model were scratch decks outside the project.
+
+* The kit's 05v5 diode cards carry 981e-12 ohm in series, so a first HBM deck showed about 1 V on every
+  diode at 1.33 A whatever its size. Each diode's ``rs_int`` now holds the contacts and the diffusion of its
+  drawn stripes: ``sw_rcn`` for each n+ contact, 3.16 times that for each p+ contact (the ratio of the kit's
+  Magic rules, 585 and 185 ohm), and the n+ or p+ sheet from the contact row to the junction. The p-well
+  between a stripe and its tap, 0.28 um wide at the kit's minimum and much shorter than a carrier's
+  diffusion length, is flooded at HBM current, so its low-injection sheet (3.8 kohm/sq) is left out.
+  With it the down diode would read 10 to 20 ohm, and no size that the input match can carry would hold a
+  negative zap under 5 V.
+* The first pad ring clamp of the HBM bench was a smooth function that passed 91 uA at zero volts, and the
+  1 Gohm ties of the floating pins turned it into tens of volts at the operating point. The clamp is now a
+  2.0 V source behind a diode with a sharp knee, and a body diode, so it passes no current at rest. That
+  knee diode (emission coefficient 0.1) then grew its saturation current by about 1e32 at 85 C and shorted
+  vdd to ``vss_out`` at slow_hot, where every zap crawled and M1's gate read 4.2 V against ``vss_in``. Both
+  clamp diodes are held at 27 C. The deck integrates with gear: the trapezoidal rule stopped with
+  'timestep too small' on a diode's inner node with the diodes four times larger.
+* The ground pair was first two n+ to p-well diodes, like the down diode. The model bench's power sweep then
+  stopped with 'timestep too small' from -12 dBm upward at tt, at the same instant whatever the tolerances,
+  integration method, gmin or shunt conductance. The ground bounce there reached 0.1 V across the pair,
+  where the n+ to p-well card's sidewall charge (php of 0.2 V, fc of 0.5) leaves its depletion form. With the
+  pair as p+ to n-well diodes (php of 0.74 V) the sweep runs to -4 dBm. The down diode keeps the n+ to
+  p-well card, because it never sees forward bias in operation.
+* The down diode's ground was chosen by its mu run (``make down-diode-ground``, ``records/down_diode_ground.md``).
+  In a p-well on ``vss_in`` it keeps the input loop on one ground: mu 1.083 at worst. With its anode in the
+  substrate on ``vss_out`` mu fell to 1.062, and a negative zap against ``vss_in`` crossed the ground pair too
+  and reached 11.8 V at slow_cold.
+* In the first layout of ``lna_padcap`` with the pair in n-well islands the substrate ring touched nothing
+  on ``sub``, LVS matched because no device of the schematic reaches the substrate, and the extraction named
+  the ring's net ``untied_substrate``. The ring now meets the ``sub`` straps.
+* With the diodes in, the cell holds 122 fF at the pad at tt (81 fF of junctions and 41 fF of wiring),
+  where the 31 fF MIM stood before. The noise-parameter script's power match then wants 200 fF less than the
+  pad holds, and its Lg-only pick is 9.1 nH (-9.5 dB predicted at tt). The MIM is gone, and Lg and Ls were
+  picked together with the package margin below.
+
+Positive zaps against the grounds
+---------------------------------
+
+A positive zap from ``rfin`` against ``vss_out`` runs through the up diode and the pad ring's clamp, which
+holds 2.0 V plus 1 ohm, and against ``vss_in`` through the ground pair as well. Three junction drops and the
+holding voltage give about 4 V before any resistance, so M1's gate passes 5.0 V in both. The rows
+``esd_positive_vss_in`` and ``esd_positive_vss_out`` stand in ``signoff/pending`` after three attempts:
+
+1. The built network (down diode 36 um^2, up diode 50 um^2, a pair of 12.6 um^2 each): 7.7 to 10.4 V
+   against ``vss_in`` and 5.4 to 7.8 V against ``vss_out`` over the four corners (``esd`` in
+   ``signoff run signoff/impadine.toml``). The other four rows hold, 4.38 V at worst.
+2. A string of three n+ to p-well diodes from the pad to ``vss_in``, each in its own p-well, which a scratch
+   deck on the schematic pad network ran. With 12 stripes of 20 um each the gate read 4.66 V at tt but 5.72 V
+   at slow_cold. With 17 stripes the string leaked 352 nA at slow_hot, which R_bias turned into a 63 mV lower
+   gate bias, the pad held 192 fF, and with the match picked again (Ls 2 nH, Lg 10 nH) S21 fell to 9.72 dB at
+   slow_hot and the noise figure rose to 1.84 dB at tt.
+3. Every diode four times larger (``make esd-size``, ``records/esd_size.md``, on the schematic pad network
+   at tt): 6.93 V against ``vss_in`` and 4.91 V against ``vss_out``, but S11 rose to -6.09 dB and the noise
+   figure to 2.17 dB, against -13.81 dB and 1.60 dB at the drawn size. Twice the size gave 8.23 and 5.44 V.
+
+A clamp on ``vss_in`` would leave only the up diode and the clamp, but its off-state capacitance of several
+picofarads from vdd to ``vss_in`` would join the grounds through the decoupling, which a 10 ohm join already
+shows to be unstable. The datasheet states the level at which both zaps hold 5.0 V.
+
+Package margin
+--------------
+
+With both ground returns at 0.75 nH mu fell to 1.013 near 6.2 GHz at fast_cold with the ESD diodes in (on
+the schematic pad network), and to 1.048 in the band. The two returns resonate with the coupling between the
+grounds (about 0.5 pF: the pad shield, the pair, the wells and the wiring), and only R_gnd and the
+cascode-gate damper damp it, while reverse transmission through the cascode gate and the input lead makes the
+in-band dip. Changing either core resistor traded one dip against the other. Three attempts, scratch copies
+of the top level and the output tap at every corner:
+
+1. Ls of 1.4 nH: mu 1.052 at fast_cold near 4.8 GHz, noise figure 0.05 dB higher at tt.
+2. Ls of 1.3 nH and the output leak at about 510 ohm: 1.067 near 5.6 GHz at fast_cold.
+3. Ls of 1.2 nH, C2 of 1.70 pF and the leak at 430 ohm: 1.073 at slow_hot at worst, taken.
+
+On the drawn pad network the third gave 0.988 near 5.75 GHz at fast_cold, because the cell's wiring put
+60 fF between ``vss`` and ``sub``, and each diode of the pair had two stripes. With the pair at one stripe
+each the cell holds 39 fF there and mu read 1.048. Ls at 1.3 nH then gave 1.062 at worst (slow_hot) and
+1.072 at fast_cold, and 1.020 at 0.8 nH and 0.968 at 0.85 nH at fast_cold (``sp --at l_ground=...``), so the
+package must hold each return at 0.75 nH or less. With 1 nH returns fast_cold still falls to 0.81, a listed
+miss. Lg was then picked at 9.6 nH, where S11 is -12.1 dB at fast_cold and -12.4 dB at slow_hot (``sp --at
+lg_value=9.25n,9.5n,9.75n,10n``), and the noise figure at tt is 1.63 dB.
+
 Supply decoupling
 -----------------
 
@@ -210,3 +295,10 @@ see a use inside a ``{...}`` expression that holds a space, and the same express
 (a scratch deck with both forms). The deck now
 hands the power to its source subcircuit as ``p_dbm={p_tone_dbm}``, and the defect stands in
 ``signoff/pending`` as a tool row.
+
+Under two tones at -30 dBm a tone with ngspice's default tolerances the pad's average climbed about 0.1 mV per
+100 ns and the cascode gate rose above vdd, which made false memory effects in the two-tone (IIP3 of -2.62 and
+-2.30 dBm on the two sides at 5 MHz spacing). The two-tone, function and model-sweep decks now run with
+reltol of 1e-4, vntol of 1e-8 and chgtol of 1e-18, and a run with both tones off holds the pad's DC to under a
+microvolt. abstol stays at its default, because 1e-14 stopped the model's sweep at -25 dBm in its first step,
+and the two-tone products at -25 dBm came out the same with or without it.

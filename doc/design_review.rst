@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second review of
 the plan and the requirements added cases R2.1 to R2.3, and a review of the landed schematic before the
-layouts added R3.1 to R3.6. Later findings from our own simulations are kept here too, because they
-changed the architecture (S1 to S4). Every finding has a test or a run, named below.
+layouts added R3.1 to R3.6, and a review of the plan beyond the specification (ESD at the RF pads, the
+drawn leaves and the bypass gain step) added B1 to B5. Later findings from our own simulations are kept here
+too, because they changed the architecture (S1 to S4). Every finding has a test or a run, named below, except
+B1, B4 and B5, which concern the bypass gain step, not built yet.
 
 Findings
 --------
@@ -72,8 +74,8 @@ Findings
    * - DR8
      - With a series output tap mu at 10 MHz sits within 1e-6 of 1, so the locked row has no margin.
      - medium
-     - A 1 kohm res_high_po from ``rfout`` to ``vss_out`` keeps loss at the output below the band, for
-       0.2 dB of gain. The margin is read over 0.3 to 6 GHz as a project figure.
+     - A res_high_po leak from ``rfout`` to ``vss_out`` keeps loss at the output below the band (1 kohm
+       first, 430 ohm since the package margin). The margin is read over 0.3 to 6 GHz as a project figure.
      - The sp bench prints mu_min and mu_margin at every corner.
    * - DR9
      - The gate-resistance estimate left out the poly contacts and the res corner, so NF read about
@@ -175,7 +177,8 @@ Findings
      - The circuit fault patches the top-level SPICE, and the layout fault patches the core's layout script
        and draws it again.
      - The faults check of ``impadine.toml`` (``tap_on_input_ground``, caught by ``mu``, and
-       ``output_pad_in_picofarads`` in the undrawn ``lna_outmatch``, caught by ``model_gain``) and of
+       ``output_pad_in_picofarads``, the output pad estimate in the top-level SPICE, caught by
+       ``model_gain``) and of
        ``lna_core.toml`` (``core_without_deep_nwell``, caught by ``lvs``).
    * - R3.6
      - The model stands between rfin and rfout and needs the chip's own noise parameters there.
@@ -184,3 +187,46 @@ Findings
        at ``rfin``, without the board network, whose loss the benches carry.
      - Project row ``model_nf``: the model's noise figure in the board network against the noise bench,
        0.1 dB at most (0.036 to 0.075 dB on the extracted cells).
+   * - B1
+     - The bypass would join the pad, near 480 ohm with Lg of 10.9 nH then, to the drain node, near 214 ohm, so S11
+       in bypass could not reach -10 dB with plain DC blocks.
+     - high
+     - Planned: the d-end DC block is a series capacitor of about 0.25 to 0.33 pF that steps d up to the
+       pad's level. The pad now sits lower, with Lg at 9.6 nH, and the capacitor is picked again with the
+       bypass.
+     - Not built yet. The bypass rows (bypass_s21, bypass_s11, bypass_s22) will cover it.
+   * - B2
+     - A positive zap from ``rfin`` against ``vss_in`` has no diode path, because the deep n-well blocks every
+       diode between the grounds, and R_gnd alone carries 1.33 A.
+     - high
+     - An anti-parallel pair of p+ to n-well diodes joins ``vss_in`` and ``vss_out`` in ``lna_padcap``, and
+       the HBM bench zaps ``rfin`` against ``vdd``, ``vss_in`` and ``vss_out`` in both polarities. The path
+       against ``vss_in`` still crosses the up diode, the ring's clamp and the pair, and M1's gate reaches
+       7.7 to 10.4 V there and 5.4 to 7.8 V against ``vss_out``, listed misses after three attempts
+       (``doc/design_notes.rst``, ESD).
+     - The ``esd`` bench's six project rows at every corner in ``signoff run signoff/impadine.toml``. The
+       four rows of negative zaps and the positive zap against ``vdd`` hold (4.38 V at worst, slow_cold).
+   * - B3
+     - The 05v5 diode cards carry 981e-12 ohm in series, so a gate-voltage row on them passes a diode of any
+       size.
+     - medium
+     - ``rs_int`` of each diode in ``lna_padcap`` carries the contacts and diffusion of its drawn stripes,
+       from ``sw_rcn`` so that it follows the res corner, and ``impadine/diodes.py`` writes it onto every
+       extracted stripe.
+     - ``tests/test_diodes.py`` compares the contact counts in ``rs_int`` with the cuts drawn in the GDS.
+       ``make esd-size`` (``records/esd_size.md``) runs the HBM bench with every diode scaled from a quarter
+       to four times.
+   * - B4
+     - The T switch's source and drain at vdd/2 leave almost no overdrive (566 ohm at slow_cold for 100 um),
+       and at 0 V the shunt switch conducts on negative swings.
+     - medium
+     - Planned: the series switches sit at 0 V when on and at vdd when off, and the shunt switch sits behind
+       its own MIM with its drain at vdd.
+     - Not built yet. The bypass rows at slow_cold and slow_hot will cover it.
+   * - B5
+     - In bypass the pad sits at 0 V, where the down diode's capacitance is least linear, and a two-tone at the
+       pad gave +11.8 dBm against the +10 dBm row.
+     - medium
+     - Planned: the pad is held near vdd/2 in bypass by a high-value divider behind R_bias, and the amplifier is
+       turned off at M2's gate.
+     - Not built yet. Rows bypass_iip3 and bypass_idd will cover it.

@@ -325,7 +325,7 @@ def report(points, finer, steps, model_iip3, model_reason, idle=None, idle_reaso
     difference = None if model_iip3 is None else two_tone - model_iip3
     lines += ["", "| Figure | Value (dBm) | Netlist |", "|---|---|---|",
               f"| IIP3 from the two tones, worse product ({short_label(side)}), {steps[0]:g} steps a cycle "
-              f"| {text(two_tone)} | extracted core and bias |",
+              f"| {text(two_tone)} | extracted cells |",
               f"| IIP3 from the model | {text(model_iip3)} | model |",
               f"| Two tones less model | {text(difference)} | |"]
 

@@ -1,8 +1,8 @@
 # Impadine datasheet
 
-Impadine is a low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode of nfet_01v8 devices. The input match is made by the bond-pad capacitance, a pad-side MIM capacitor and an off-chip gate inductor, chosen together so that the equivalent noise resistance of the whole input is well below that of the bare core. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap. The core and its bias are drawn in Magic. Every inductor and bond pad is a lumped model outside the drawn cells.
+Impadine is a low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode of nfet_01v8 devices. The input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor, chosen together so that the equivalent noise resistance of the whole input is well below that of the bare core. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap. The core, its bias and the input pad network are drawn in Magic. Every inductor and bond pad is a lumped model outside the drawn cells.
 
-Unless a row says otherwise, every figure here comes from ngspice on the extracted layouts of `lna_core` and `lna_bias` (capacitance only) with `lna_padcap` and `lna_outmatch` as schematics, through the board network below. We call this netlist "extracted". signoff's own tables print it as "schematic", because two leaves have no layout.
+Unless a row says otherwise, every figure here comes from ngspice on the extracted layouts of `lna_core`, `lna_bias` and `lna_padcap` (capacitance only, with the resistor heads and diode series resistance that the project adds) with `lna_outmatch` as its schematic, through the board network below. We call this netlist "extracted". signoff's own tables print it as "schematic", because one leaf has no layout.
 
 ## Ports and pads
 
@@ -10,15 +10,15 @@ The IP is the SPICE subcircuit `lna` with seven ports, one bond pad each. The pa
 
 | Port | Direction | Function | Board connection |
 |---|---|---|---|
-| `rfin` | input | RF input at M1's gate, DC-coupled, carries the gate bias | Lg of 10.9 nH in series with a 22 pF DC block from the 50 ohm source |
-| `rfout` | output | RF output from the capacitive tap, held at 0 V by 1 kohm | 50 ohm input of the band filter |
+| `rfin` | input | RF input at M1's gate, DC-coupled, carries the gate bias, protected by two diodes | Lg of 9.6 nH in series with a 22 pF DC block from the 50 ohm source |
+| `rfout` | output | RF output from the capacitive tap, held at 0 V by 430 ohm | 50 ohm input of the band filter |
 | `iref` | input | reference current into the bias's diode | 100 uA from the board supply |
 | `en` | input | static enable, high is on, CMOS level on vdd | tied high, or a static control line |
-| `vdd` | supply | core, cascode gate and bias | 1.7 to 1.9 V through the supply lead |
-| `vss_in` | ground | input return of Ls, the input pad, the bias and the cascode gate bypass | own ground lead of about 0.5 nH |
-| `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of about 0.5 nH |
+| `vdd` | supply | core, cascode gate, bias and the input's up diode | 1.7 to 1.9 V through the supply lead |
+| `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias and the cascode gate bypass | own ground lead of at most 0.75 nH |
+| `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of at most 0.75 nH |
 
-Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm) and by the pad shield and well capacitances alone. The pad ring, pad order and ESD protection belong to the chip that places the IP, and were not simulated.
+Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP.
 
 ## Operating conditions
 
@@ -40,23 +40,62 @@ With `en` low the core and the mirror are off, and the reference current still f
 
 | Corner | vdd plus iref, on | vdd plus iref, en low | Settling after en rises |
 |---|---|---|---|
-| tt | 4.22 mA | 100.0 uA | 24.2 us |
-| slow_hot | 3.95 mA | 100.0 uA | 27.3 us |
-| slow_cold | 3.61 mA | 100.0 uA | 26.8 us |
-| fast_cold | 4.61 mA | 100.0 uA | 21.2 us |
+| tt | 4.14 mA | 100.0 uA | 24.3 us |
+| slow_hot | 3.88 mA | 100.0 uA | 27.3 us |
+| slow_cold | 3.55 mA | 100.0 uA | 26.8 us |
+| fast_cold | 4.50 mA | 100.0 uA | 21.2 us |
 
-The figures come from `signoff sim signoff/impadine.toml supply --corner CORNER` on the extracted netlist (at tt with `--samples 0`).
+The figures come from `signoff sim signoff/impadine.toml supply --samples 0 --corner tt,slow_hot,slow_cold,fast_cold` on the extracted netlist.
 
-The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -25 dB.
+The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -26 to -29 dB.
 
 | Corner | S11 at 2.14 GHz | S21 at 2.14 GHz | S12 at 2.14 GHz | S22 at 2.14 GHz | vdd plus iref |
 |---|---|---|---|---|---|
-| tt | -2.2 dB | -25.7 dB | -25.6 dB | -10.9 dB | 100.0 uA |
-| slow_hot | -2.3 dB | -27.1 dB | -27.0 dB | -15.4 dB | 100.0 uA |
-| slow_cold | -2.3 dB | -27.4 dB | -27.2 dB | -16.0 dB | 100.0 uA |
-| fast_cold | -2.0 dB | -24.6 dB | -24.4 dB | -7.7 dB | 100.0 uA |
+| tt | -1.9 dB | -27.0 dB | -26.9 dB | -10.9 dB | 100.0 uA |
+| slow_hot | -2.0 dB | -28.8 dB | -28.7 dB | -15.8 dB | 100.0 uA |
+| slow_cold | -2.0 dB | -29.1 dB | -28.9 dB | -16.7 dB | 100.0 uA |
+| fast_cold | -1.7 dB | -25.5 dB | -25.4 dB | -7.5 dB | 100.0 uA |
 
 These figures come from `make enable-off`, which runs `signoff sim records/enable_off.toml enable_off --samples 0` (`benches/enable_off.sp`, the board network of every bench with `en` held at 0 V) on the extracted netlist and writes `records/enable_off.md`.
+
+## ESD protection
+
+The input pad carries two diodes and the grounds a diode pair, all in `lna_padcap`. Each diode's series resistance is that of the contacts and diffusion of its drawn stripes, at tt, and its capacitance is that of the junction at the gate bias of tt (0.80 V at the pad).
+
+| Diode | Kit device | Between | Drawn | Area | Series resistance | Capacitance at tt |
+|---|---|---|---|---|---|---|
+| D_down | sky130_fd_pr__diode_pw2nd_05v5 | `vss_in` (anode) and `rfin`, in a p-well over deep n-well | 4 stripes of 0.45 by 20 um | 36 um^2 | 1.55 ohm | 41 fF |
+| D_up | sky130_fd_pr__diode_pd2nw_05v5 | `rfin` (anode) and vdd | 4 stripes of 0.63 by 20 um | 50.4 um^2 | 1.52 ohm | 40 fF |
+| Ground pair, each way | sky130_fd_pr__diode_pd2nw_05v5 | `vss_in` and `vss_out`, in n-well islands | 1 stripe of 0.63 by 20 um | 12.6 um^2 | 5.5 ohm | 13 fF at 0 V |
+
+With 41 fF of wiring the cell holds 122 fF at the pad at tt, which the input match takes in (the noise-parameter script's design mode, `python3 -m impadine.noiseparams --design`). The series resistance leaves out the p-well between each stripe and its taps, which the HBM current floods, and about 0.1 ohm of metal. The kit's cards state no current rating for these diodes.
+
+The HBM bench (`benches/esd.sp`) drives the standard 2 kV waveform (1.33 A peak, 4.4 ns rise from 10 to 90%, 150 ns decay) into `rfin` of the unpowered chip against one pin, the others floating. The pad ring's clamp from vdd to `vss_out` stands in the bench with a holding voltage of 2.0 V and an on-resistance of 1 ohm (3.4 V at 1.33 A), above the 1.9 V supply so that it can't latch. The IP needs a clamp at least as strong. The row on M1's gate-to-source voltage is 5.0 V, our limit for the 1.8 V gate oxide under a 150 ns pulse, because the kit documents none.
+
+| Zap at `rfin` | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Positive against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V |
+| Negative against vdd | 5.0 V max | 2.72 V | 2.83 V | 2.89 V | 1.90 V |
+| Positive against `vss_in` | 5.0 V max | 10.41 V, missed | 10.32 V, missed | 9.92 V, missed | 7.71 V, missed |
+| Negative against `vss_in` | 5.0 V max | 3.06 V | 4.22 V | 4.32 V | 1.90 V |
+| Positive against `vss_out` | 5.0 V max | 6.48 V, missed | 7.59 V, missed | 7.81 V, missed | 5.39 V, missed |
+| Negative against `vss_out` | 5.0 V max | 3.06 V | 3.56 V | 3.62 V | 1.90 V |
+
+M1's peak gate-to-source voltage, extracted, from `signoff run signoff/impadine.toml` (bench `esd`). M2's peak drain-to-source voltage is 4.7 V at most, in the positive zap against `vss_in`.
+
+A positive zap against `vss_out` crosses the up diode and the ring's clamp, and one against `vss_in` the ground pair as well, so three junction drops and the clamp's holding voltage lie across M1's gate before any resistance. The IP therefore holds 5.0 V on M1's gate at 2 kV HBM against vdd in both polarities and against both grounds in negative polarity. In positive polarity it holds it up to 0.5 A peak (750 V) against `vss_out` and up to 0.1 A (150 V) against `vss_in`, at every corner (`signoff sim signoff/impadine.toml esd --at hbm_peak=0.1,0.2,0.33,0.5`). Both misses are listed in the project's open items.
+
+The size of the diodes sets both the protection and the input match. With every diode scaled at tt (`make esd-size`, `records/esd_size.md`, on the pad network's schematic) a quarter of the drawn size fails four of the six zaps, and four times the size holds 4.91 V against `vss_out` but takes S11 to -6.1 dB and the noise figure to 2.17 dB.
+
+| Diodes against the drawn size | Positive, vdd | Negative, `vss_in` | Positive, `vss_in` | Positive, `vss_out` | S11 | Noise figure |
+|---|---|---|---|---|---|---|
+| 0.25 | 9.12 V | 9.30 V | 13.59 V | 11.75 V | -10.7 dB | 1.60 dB |
+| 0.5 | 5.09 V | 5.15 V | 11.47 V | 8.53 V | -11.9 dB | 1.59 dB |
+| 1 | 3.06 V | 3.06 V | 10.41 V | 6.48 V | -13.8 dB | 1.60 dB |
+| 2 | 2.04 V | 2.01 V | 8.23 V | 5.44 V | -11.9 dB | 1.69 dB |
+| 4 | 1.51 V | 1.47 V | 6.93 V | 4.91 V | -6.1 dB | 2.17 dB |
+
+The down diode sits in a p-well on `vss_in`, which keeps the input loop on one ground. With its anode in the substrate on `vss_out` instead (`make down-diode-ground`, `records/down_diode_ground.md`) mu falls from 1.083 to 1.062 at worst, and a negative zap against `vss_in` crosses the ground pair too and reaches 11.8 V.
 
 ## Board network
 
@@ -64,26 +103,26 @@ Every figure in this datasheet is simulated with this network, and a board must 
 
 | Element | Value | Note |
 |---|---|---|
-| Gate inductor Lg | 10.9 nH, Q of 30 at 2.14 GHz | one value at every corner |
+| Gate inductor Lg | 9.6 nH, Q of 30 at 2.14 GHz | one value at every corner |
 | DC block | 22 pF | in series with Lg on the source side |
 | Supply lead | 1 nH and 0.5 ohm | |
-| Ground return of `vss_in` | 0.5 nH and 0.1 ohm | kept apart from `vss_out` |
-| Ground return of `vss_out` | 0.5 nH and 0.1 ohm | kept apart from `vss_in` |
+| Ground return of `vss_in` | 0.5 nH and 0.1 ohm | kept apart from `vss_out`, at most 0.75 nH |
+| Ground return of `vss_out` | 0.5 nH and 0.1 ohm | kept apart from `vss_in`, at most 0.75 nH |
 
-The two ground returns must stay separate down to the board's ground plane. The coupling record (`make coupling`) shows how much the split can bear.
+The two ground returns must stay separate down to the board's ground plane, and each must stay at 0.75 nH or less. With both at 0.75 nH mu is 1.062 or more at every corner (project row `mu_ground_075`). At fast_cold it falls to 1.020 at 0.8 nH and to 0.968 at 0.85 nH, near 5.5 GHz, where the two returns resonate with the coupling between the grounds, so a package must hold each lead with that margin. The coupling record (`make coupling`) shows how much the split can bear.
 
-- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.041 or more.
+- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.052 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.031 or more.
 - A join of 100 ohm across the grounds leaves mu at 1.062 or more.
-- A join of 10 ohm or 1 ohm across the grounds takes mu to 0.44 to 0.62 near 1.7 to 2.0 GHz at every corner, and S11 to -7.0 dB (10 ohm) and -6.3 dB (1 ohm) at slow_hot.
-- Both ground leads at 1 nH take mu to 0.735 at fast_cold.
+- A join of 10 ohm or 1 ohm across the grounds takes mu to 0.87 to 0.96 at every corner, and S11 to -8.3 dB at slow_hot.
+- Both ground leads at 1 nH take mu to 0.81 at fast_cold.
 
-The last two are listed misses in the project's open items, so a package must keep each ground lead near 0.5 nH and must never join `vss_in` and `vss_out` through a shared lead, plane or substrate tap.
+The last two are listed misses in the project's open items, so a package must never join `vss_in` and `vss_out` through a shared lead, plane or substrate tap.
 
 The S-parameters are referred to the source side of the DC block and to the `rfout` pad. The output has no bond wire in the simulation. The noise figure is that of the same two-port from a 50 ohm source at 290 K, with the loss of Lg included.
 
 ## First measurement
 
-At tt a first board should see S21 of 15.7 to 15.9 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 14.3 to 17.3 dB and the noise figure 1.1 to 2.2 dB. The gain peaks at 2.10 GHz at tt, and between 2.04 GHz (slow_hot) and 2.18 GHz (fast_cold) at the other corners. S22 in the band is -13.0 dB or lower at tt and rises to -8.1 dB at fast_cold, and S12 stays below -24 dB. These figures are extracted and come from the curve runs below (`make datasheet`).
+At tt a first board should see S21 of 14.1 to 14.2 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 12.8 to 15.4 dB and the noise figure 1.1 to 2.3 dB. The gain peaks at 2.12 GHz at tt, and between 2.06 GHz (slow_hot) and 2.19 GHz (fast_cold) at the other corners. S22 in the band is -14.1 dB or lower at tt and rises to -8.9 dB at fast_cold, and S12 stays below -24.8 dB. These figures are extracted and come from the curve runs below (`make datasheet`).
 
 ![S11, S21, S12 and S22 from 1 to 4 GHz at the four corners](plots/s_parameters.png)
 
@@ -99,34 +138,34 @@ Each row below is a row of the specification, at every corner where it applies. 
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | extracted | 15.71 dB | 14.06 dB | 14.86 dB | 17.14 dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 15.55 dB | 13.85 dB | 14.62 dB | 16.99 dB |
-| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.63 dB | 2.24 dB | 1.43 dB | 1.10 dB |
+| S21, lowest in band | 9 dB min | extracted | 14.09 dB | 12.67 dB | 13.43 dB | 15.31 dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 13.94 dB | 12.54 dB | 13.27 dB | 15.16 dB |
+| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.63 dB | 2.29 dB | 1.44 dB | 1.07 dB |
 | Noise figure at 2.14 GHz, stretch | 3.0 dB max at tt | extracted | 1.63 dB | | | |
-| S11, highest in band | -7 dB max | extracted | -15.5 dB | -12.2 dB | -13.9 dB | -12.9 dB |
-| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.22 mA | | | |
-| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.3% | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.103 | 1.084 | 1.089 | 1.112 |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 15.81 dB | 14.26 dB | 15.05 dB | 17.24 dB |
-| IIP3 | -12 dBm min | model | -3.31 dBm | -3.22 dBm | -3.92 dBm | -3.80 dBm |
-| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.072 dB | 0.054 dB | 0.057 dB | 0.091 dB |
-| Input P1dB, stretch | -20 dBm min at tt | model | -13.38 dBm | | | |
+| S11, highest in band | -7 dB max | extracted | -14.1 dB | -12.4 dB | -14.0 dB | -12.1 dB |
+| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 mA | | | |
+| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.097 | 1.082 | 1.083 | 1.103 |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 14.14 dB | 12.81 dB | 13.57 dB | 15.42 dB |
+| IIP3 | -12 dBm min | model | -2.48 dBm | -2.63 dBm | -3.47 dBm | -2.82 dBm |
+| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.058 dB | 0.053 dB | 0.055 dB | 0.076 dB |
+| Input P1dB, stretch | -20 dBm min at tt | model | -12.21 dBm | | | |
 
-mu is lowest near 4.4 to 4.9 GHz at every corner. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
+mu is lowest near 3.9 to 4.4 GHz at every corner. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. The model follows them to the input P1dB within 0.21 dB at every corner and compresses faster above it at the slow corners.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. The model follows them to the input P1dB within 0.43 dB at every corner.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| IIP3 | model | -3.31 dBm | -3.22 dBm | -3.92 dBm | -3.80 dBm |
-| IIP3 of the cubic fitted to the transistors | extracted | -3.19 dBm | -3.27 dBm | -3.97 dBm | -3.49 dBm |
-| Input P1dB | model | -13.38 dBm | -12.92 dBm | -13.56 dBm | -13.96 dBm |
-| Input P1dB | extracted | -13.31 dBm | -12.73 dBm | -13.35 dBm | -13.98 dBm |
-| Noise figure at 2.14 GHz, in the board network | model | 1.58 dB | 2.16 dB | 1.37 dB | 1.06 dB |
+| IIP3 | model | -2.48 dBm | -2.63 dBm | -3.47 dBm | -2.82 dBm |
+| IIP3 of the cubic fitted to the transistors | extracted | -2.35 dBm | -2.68 dBm | -3.52 dBm | -2.38 dBm |
+| Input P1dB | model | -12.21 dBm | -12.09 dBm | -12.99 dBm | -12.96 dBm |
+| Input P1dB | extracted | -12.21 dBm | -11.86 dBm | -12.56 dBm | -12.90 dBm |
+| Noise figure at 2.14 GHz, in the board network | model | 1.58 dB | 2.21 dB | 1.39 dB | 1.03 dB |
 
-The figures come from `signoff sim signoff/impadine.toml model --samples 0`, the same bench as in the sign-off run. The model's noise figure reads 0.04 to 0.08 dB below the noise bench at every corner.
+The figures come from `signoff sim signoff/impadine.toml model --samples 0`, the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.04 to 0.08 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
 
 ![Gain against available input power, transistors beside the model, at the four corners](plots/compression.png)
 
@@ -134,16 +173,17 @@ Gain against available input power at the four corners, extracted transistors be
 
 ### Two-tone transient
 
-Two equal tones at 2.13 and 2.15 GHz through the whole circuit, extracted, at tt and at -35, -30 and -25 dBm a tone (`make two-tone`, `records/two_tone.md`).
+Two equal tones at 2.13 and 2.15 GHz through the whole circuit, extracted, at tt and at -35, -30 and -25 dBm a tone (`make two-tone`, `records/two_tone.md`). The decks run at tight tolerances, because ngspice's default ones leak charge onto the pad behind R_bias. Without tones the pad's DC holds to under a microvolt over the window.
 
 | Quantity | Figure |
 |---|---|
-| IIP3 where the fitted fundamental and IM3 lines cross, worse product | -5.19 dBm |
-| IM3 slope | 3.14 to 3.16 (3.11 to 3.12 at half the time step) |
-| IIP3 at each power alone | -2.6 to -3.7 dBm |
-| IIP3 from the model at tt | -3.31 dBm |
+| IIP3 from lines of slope 1 and 3 through the lowest power, worse product (2.17 GHz) | -2.22 dBm |
+| The same, 2.11 GHz product | -1.94 dBm |
+| The same at half the time step, worse product | -2.22 dBm |
+| IM3 slope | 3.11 |
+| IIP3 from the model at tt | -2.48 dBm |
 
-The IM3 products rise a little faster than the cube of the input, so the crossing of the fitted lines lies 1.88 dB below the model's IIP3, while the intercepts at each power bracket it. A first measurement should expect an IIP3 between -5 and -3 dBm at tt.
+The model's IIP3 lies 0.26 dB below the customary two-tone figure, so the model is the more cautious of the two. A first measurement should expect an IIP3 near -2.2 dBm at tt.
 
 ![Output power of the fundamental and IM3 against tone power at tt](plots/two_tone.png)
 
@@ -155,10 +195,10 @@ The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB 
 
 | Corner | Amplifier noise figure, model | Amplifier noise figure, noise bench | Receiver noise figure | Receiver IIP3 |
 |---|---|---|---|---|
-| tt | 1.58 dB | 1.63 dB | 3.18 dB | -9.84 dBm |
-| slow_hot | 2.16 dB | 2.24 dB | 4.08 dB | -8.68 dBm |
-| slow_cold | 1.37 dB | 1.43 dB | 3.29 dB | -9.45 dBm |
-| fast_cold | 1.06 dB | 1.10 dB | 2.41 dB | -11.06 dBm |
+| tt | 1.58 dB | 1.63 dB | 3.76 dB | -8.38 dBm |
+| slow_hot | 2.21 dB | 2.29 dB | 4.68 dB | -7.49 dBm |
+| slow_cold | 1.39 dB | 1.44 dB | 3.88 dB | -8.28 dBm |
+| fast_cold | 1.03 dB | 1.07 dB | 2.95 dB | -9.42 dBm |
 
 The cascade takes the model's noise figure, which reads 0.04 to 0.08 dB below the noise bench on the transistors of the same run.
 
@@ -170,17 +210,17 @@ The crossings run the sp, noise and supply benches at six corners where process,
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, lowest in band | 9 dB min | 14.81 dB | ff, res and cap high, 1.9 V, 85 C |
-| S11, highest in band | -7 dB max | -11.76 dB | ff, res and cap high, 1.9 V, 85 C |
-| Noise figure at 2.14 GHz | 4.0 dB max | 1.99 dB | ff, res and cap high, 1.9 V, 85 C |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.087 | ff, res and cap high, 1.9 V, 85 C |
-| Supply current, vdd plus iref | 8.5 mA max | 4.83 mA | ff, res and cap high, 1.9 V, 85 C |
+| S21, lowest in band | 9 dB min | 13.50 dB | ff, res and cap high, 1.9 V, 85 C |
+| S11, highest in band | -7 dB max | -12.77 dB | ff, res and cap low, 1.7 V, 85 C |
+| Noise figure at 2.14 GHz | 4.0 dB max | 2.02 dB | ss, res and cap low, 1.7 V, 85 C |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.082 | ss, res and cap high, 1.9 V, -40 C |
+| Supply current, vdd plus iref | 8.5 mA max | 4.74 mA | ff, res and cap high, 1.9 V, 85 C |
 
-The lowest supply current of the crossings is 3.61 mA, at ss with res and cap low, 1.7 V and -40 C.
+The lowest supply current of the crossings is 3.55 mA, at ss with res and cap low, 1.7 V and -40 C.
 
 ## Mismatch
 
-The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.15 to 0.25 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
+The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.13 to 0.16 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
 
 ## Layout
 
@@ -188,11 +228,14 @@ The replica's threshold mismatch moves the core current, and with it the gain. O
 |---|---|---|---|
 | `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 | `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | `make layout`, `python3 -m impadine.datasheet` |
+| `lna_padcap` | 48.2 by 25.2 um | 1,213 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 
-The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and M1 and M2 sit along its lower edge. The two cells are placed side by side at the level above, and the offset that their distance brings is not simulated.
+The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and M1 and M2 sit along its lower edge. `lna_padcap` holds the ground pair in two n-well islands on the left, the down diode in the p-well over deep n-well in the middle and the up diode in the n-well ring on the right. The cells are placed side by side at the level above, and the offset between the core and the bias's replica that their distance brings is not simulated.
 
 ![lna_core layout](plots/lna_core.png)
 
 ![lna_bias layout](plots/lna_bias.png)
+
+![lna_padcap layout](plots/lna_padcap.png)
 
 Main drawing layers of each cell from `build/layout/` (`make layout`), with the port labels, drawn by `make datasheet`. Contacts and vias are left out.

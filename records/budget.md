@@ -1,13 +1,13 @@
-Written by make budget from records/budget.toml and signoff sim signoff/impadine.toml model --samples 0, run on a copy of commit 475896c (before the input ESD diodes) with this commit's model sweep options and budget script, because with the diodes the model bench's sweep stops above -14 dBm.
+Written by make budget from records/budget.toml and signoff sim signoff/impadine.toml model --samples 0.
 
 LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/impadine.toml model`). The noise bench's figure on the transistors, from the same run, stands beside the model's, and the cascade uses the model's. The stages behind the LNA are the assumptions below.
 
 | Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.75 | 1.58 | 1.63 | -3.31 | 23.75 | 3.18 | -9.84 |
-| slow_hot | 14.23 | 2.16 | 2.24 | -3.23 | 22.23 | 4.08 | -8.68 |
-| slow_cold | 15.02 | 1.37 | 1.43 | -3.92 | 23.02 | 3.29 | -9.45 |
-| fast_cold | 17.16 | 1.06 | 1.10 | -3.80 | 25.16 | 2.41 | -11.06 |
+| tt | 14.09 | 1.58 | 1.63 | -2.48 | 22.09 | 3.76 | -8.38 |
+| slow_hot | 12.78 | 2.21 | 2.29 | -2.63 | 20.78 | 4.68 | -7.49 |
+| slow_cold | 13.53 | 1.39 | 1.44 | -3.47 | 21.53 | 3.88 | -8.28 |
+| fast_cold | 15.35 | 1.03 | 1.07 | -2.82 | 23.35 | 2.95 | -9.42 |
 
 | Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 
 | Receiver figure | Worst | Where | Target | Target source |
 |---|---|---|---|---|
-| Noise figure | 4.08 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
-| IIP3 | -11.06 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
+| Noise figure | 4.68 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
+| IIP3 | -9.42 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
 
 0 of the receiver figures miss their target.
