@@ -43,7 +43,8 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 * when the diodes were four times larger.
 .options method=gear
 
-* The gate and source of M1 are read behind the gate-resistance estimate and at the top of Ls.
+* The gate and source of M1 are read behind the gate-resistance estimate and at the top of Ls. The peaks
+* follow the current's peak near 11 ns, and a 300 ns run at slow_cold gave the same peaks to 1 mV.
 .control
 set num_threads=1
 let worst_vgs = 0

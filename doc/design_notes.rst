@@ -151,6 +151,10 @@ once it was drawn. Trials with the string and with the clamp model were scratch 
   In a p-well on ``vss_in`` it keeps the input loop on one ground: mu 1.083 at worst. With its anode in the
   substrate on ``vss_out`` mu fell to 1.062, and a negative zap against ``vss_in`` crossed the ground pair too
   and reached 11.8 V at slow_cold.
+* The first drawn pad network aimed at under 0.05 ohm of metal a diode, with straps across every stripe. Each
+  strap over the pad's stripes added about 6 fF at the pad and each stripe's own metal about 3 fF, and S11 at
+  slow_hot rose to -7.26 dB with Lg still at 10.9 nH (``sp`` on the drawn cell). The pad now has two metal2
+  straps and narrow metal1 on its stripes, which leaves about 0.1 ohm of metal a diode, outside ``rs_int``.
 * In the first layout of ``lna_padcap`` with the pair in n-well islands the substrate ring touched nothing
   on ``sub``, LVS matched because no device of the schematic reaches the substrate, and the extraction named
   the ring's net ``untied_substrate``. The ring now meets the ``sub`` straps.

@@ -3,23 +3,15 @@ import re
 import sys
 from pathlib import Path
 
-DIODE = re.compile(r"(?i)^\s*x\S*\s.*\bsky130_fd_pr__diode_\w+")
+from impadine.diodes import is_diode
+from impadine.heads import logical_lines
+
 SIZE = re.compile(r"(?i)\b(area|perim)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class ScaleError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def scale_line(line, factor):
@@ -41,7 +33,7 @@ def scale(text, factor):
         raise ScaleError(f"the factor is {factor}, not positive")
     lines, count = [], 0
     for line in logical_lines(text):
-        if DIODE.match(line):
+        if is_diode(line):
             line = scale_line(line, factor)
             count += 1
         lines.append(line)

@@ -28,7 +28,7 @@ The top levels are in `spice/lna.spice` and the board network of every bench (DC
 
 The three res_generic_po of the core carry the heads that the kit's Magic generator draws (one contact row and 1.9 um of poly at each end) in the card's `r` parameter, because the card models the body alone. A capacitance-only extraction keeps only w and l, so `make extract` writes the same `r` onto the extracted resistors (`impadine/heads.py`), and `tests/test_heads.py` checks the schematic's heads against the drawn ones.
 
-The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap` carries the contacts and diffusion of its drawn stripes in the card's `rs_int` (ohm um^2, from `sw_rcn`, so it follows the res corner): 1.55 ohm for D_down, 1.52 ohm for D_up and 5.5 ohm for each diode of the pair at tt. `make extract` writes the same `rs_int` onto every extracted stripe (`impadine/diodes.py`), and `tests/test_diodes.py` checks the contact counts against the drawn GDS. The p-well between a stripe and its taps is taken as flooded at HBM current, so its sheet resistance is left out, and so is the metal, about 0.1 ohm a diode. At the gate bias of tt the cell holds 122 fF at the pad (81 fF of junctions and 41 fF of wiring), in place of the 31 fF MIM of the design without ESD.
+The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap` carries the contacts and diffusion of its drawn stripes in the card's `rs_int` (ohm um^2, from `sw_rcn`, so it follows the res corner): 1.55 ohm for D_down, 1.52 ohm for D_up and 5.5 ohm for each diode of the pair at tt, from the schematic's expressions. `make extract` writes the same `rs_int` onto every extracted stripe (`impadine/diodes.py`), and `tests/test_diodes.py` checks the contact counts against the drawn GDS. The p-well between a stripe and its taps is taken as flooded at HBM current, so its sheet resistance is left out, and so is the metal, about 0.1 ohm a diode. At the gate bias of tt the extracted cell holds 122 fF at the pad (81 fF of junctions and 41 fF of wiring), in place of the 31 fF MIM of the design without ESD (the noise-parameter script's design mode on the `noiseparams` run at tt of `signoff run signoff/impadine.toml`).
 
 ## Layout
 
@@ -43,7 +43,7 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 - M1 and M2 are arrays of the same 2 um finger at a 0.44 um pitch, with a dummy at each end and gates strapped at both ends. M1's p-well sits over deep n-well on `vss_in`, ringed by an n-well on vdd, and a `vss_out` ring is the only tap of the substrate.
 - The replica in `lna_bias` repeats M1's finger, pitch, orientation, dummies and well. The two cells have no common layout and are placed side by side at the level above. The offset that their distance brings is not simulated.
 - In `lna_padcap` every diode stripe and tap is contacted along its whole 20 um, with three contact columns in each tap. D_down sits in a `vss` p-well over deep n-well, D_up in the vdd n-well that rings it, and each diode of the ground pair in an n-well island of its own in the substrate, 4.6 um from the deep n-well. The pad's stripes keep 1 um from their taps, because the fringe of the pad's metal is capacitance at the pad.
-- The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network, beside the pad shield's 180 fF in the input pad estimate, and 57 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
+- The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network (`make extract`), beside the pad shield's 180 fF in the input pad estimate, and 57 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
 - The gate-resistance estimate takes 0.67 ohm for the drawn gate straps.
 
 ## Model

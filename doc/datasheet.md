@@ -60,7 +60,7 @@ These figures come from `make enable-off`, which runs `signoff sim records/enabl
 
 ## ESD protection
 
-The input pad carries two diodes and the grounds a diode pair, all in `lna_padcap`. Each diode's series resistance is that of the contacts and diffusion of its drawn stripes, at tt, and its capacitance is that of the junction at the gate bias of tt (0.80 V at the pad).
+The input pad carries two diodes and the grounds a diode pair, all in `lna_padcap`. Each diode's series resistance is that of the contacts and diffusion of its drawn stripes at tt, from the schematic's expressions, and its capacitance is that of the kit's card at the gate bias of tt (0.80 V at the pad), from a one-diode ngspice deck run outside the project.
 
 | Diode | Kit device | Between | Drawn | Area | Series resistance | Capacitance at tt |
 |---|---|---|---|---|---|---|
