@@ -66,59 +66,87 @@ draw lna_core_rcas sky130_fd_pr__res_high_po_0p35 {w 0.35 l 21}
 cellname create lna_core
 load lna_core
 
-# FINGER ARRAYS
-# The finger cell has its diffusion within 1.0 of the row centre, a gate contact at 1.275 above and
-# below, and its source and drain columns half a pitch either side.
-set pitch 0.44          ;# contacted pitch, each source and drain shared by two fingers
-set fingers 120
-set last [expr {($fingers - 1) * $pitch}]
-set dummy_offset 1.1    ;# dummy on its own diffusion, clear of the end source
+# MERGED STACKS
+# Each stack is source, M1's gate, d1, M2's gate and drain on one diffusion, and neighbours mirror so
+# that they share source and drain columns. Column c lies at c times the pitch, sources on even c.
+set stacks 120
+set pitch 0.8           ;# 0.29 contacted column, 0.15 gate, 0.21 d1, 0.15 gate
+set last [expr {$stacks * $pitch}]
+set gate_offset 0.22    ;# gate centre from its contacted column
+set d1_gap 0.21         ;# poly spacing, the shortest uncontacted diffusion
+set endcap 1.13         ;# open gate end, 0.13 past the diffusion
+set strap_y0 1.34       ;# poly strap, d1_gap beyond the other gate's end
+set strap_y1 1.67
+set contact_y 1.505     ;# one poly contact on the strap at each gate
+set dummy_offset 0.88   ;# dummy on its own diffusion, clear of the end source
 set rail 2.0            ;# body rail beside the dummies
-set row2 5.9            ;# M2 just outside the deep n-well ring, so d1 stays short
 
-# strap is the gate strap height on metal1, doubled on metal2 from strap_from to the right end
-proc mos_row {yc strap strap_from} {
-    global fingers pitch last dummy_offset rail
-    for {set k 0} {$k < $fingers} {incr k} {
-        place lna_core_finger [expr {$k * $pitch}] $yc
-    }
+rect ndiff -0.145 -1.0 [expr {$last + 0.145}] 1.0
 
-    # Dummies, gate, source and drain shorted to the body rail
-    foreach x [list [expr {-$dummy_offset}] [expr {$last + $dummy_offset}]] {
-        place lna_core_finger $x $yc
-        rect m1 [expr {$x - 0.335}] [expr {$yc - 1.39}] [expr {$x + 0.335}] [expr {$yc + 1.39}]
-    }
-    rect m1 -$rail [expr {$yc - 0.6}] -$dummy_offset [expr {$yc + 0.6}]
-    rect m1 [expr {$last + $dummy_offset}] [expr {$yc - 0.6}] [expr {$last + $rail}] [expr {$yc + 0.6}]
-
-    # Gate straps
-    foreach side {1 -1} {
-        rect poly -0.165 [expr {$yc + $side * 1.11}] [expr {$last + 0.165}] [expr {$yc + $side * 1.44}]
-        rect li -0.165 [expr {$yc + $side * 1.19}] [expr {$last + 0.165}] [expr {$yc + $side * 1.36}]
-        rect m1 -0.165 [expr {$yc + $side * 1.16}] [expr {$last + 0.165}] [expr {$yc + $side * (1.16 + $strap)}]
-        rect m2 $strap_from [expr {$yc + $side * 1.16}] [expr {$last + 0.8}] [expr {$yc + $side * (1.16 + $strap)}]
-        rect via1 [expr {max($strap_from, -0.115)}] [expr {$yc + $side * 1.22}] [expr {$last + 0.115}] [expr {$yc + $side * (1.10 + $strap)}]
-    }
-
-    # Sources on the lower bus, drains on the upper
-    for {set j 0} {$j <= $fingers} {incr j} {
-        set x [expr {($j - 0.5) * $pitch}]
-        set side [expr {$j % 2 ? 1 : -1}]
-        rect m1 [expr {$x - 0.13}] [expr {$yc + $side * 0.16}] [expr {$x + 0.13}] [expr {$yc + $side * 0.96}]
-        rect via1 [expr {$x - 0.13}] [expr {$yc + $side * 0.22}] [expr {$x + 0.13}] [expr {$yc + $side * 0.9}]
-    }
-    foreach side {1 -1} {
-        rect m2 -0.38 [expr {$yc + $side * 0.12}] [expr {$last + 0.38}] [expr {$yc + $side * 1.0}]
-        rect via2 -0.22 [expr {$yc + $side * 0.3}] [expr {$last + 0.22}] [expr {$yc + $side * 0.82}]
+# Gates: M1's side is -1, strapped below, and M2's is 1, strapped above
+for {set c 0} {$c < $stacks} {incr c} {
+    set near [expr {$c * $pitch + $gate_offset}]
+    set far [expr {($c + 1) * $pitch - $gate_offset}]
+    if {$c % 2} { set gates [list $far -1 $near 1] } else { set gates [list $near -1 $far 1] }
+    foreach {x side} $gates {
+        rect nfet [expr {$x - 0.075}] -1.0 [expr {$x + 0.075}] 1.0
+        rect poly [expr {$x - 0.075}] [expr {$side * 1.0}] [expr {$x + 0.075}] [expr {$side * $strap_y0}]
+        rect poly [expr {$x - 0.075}] [expr {-$side * 1.0}] [expr {$x + 0.075}] [expr {-$side * $endcap}]
+        rect pc [expr {$x - 0.085}] [expr {$side * ($contact_y - 0.085)}] [expr {$x + 0.085}] [expr {$side * ($contact_y + 0.085)}]
+        rect mcon [expr {$x - 0.085}] [expr {$side * ($contact_y - 0.085)}] [expr {$x + 0.085}] [expr {$side * ($contact_y + 0.085)}]
     }
 }
+set first1 $gate_offset
+set last1 [expr {$last - $gate_offset}]
+set first2 [expr {$pitch - $gate_offset}]
+set last2 [expr {$last - $pitch + $gate_offset}]
+foreach {x0 x1 side} [list $first1 $last1 -1 $first2 $last2 1] {
+    rect poly [expr {$x0 - 0.135}] [expr {$side * $strap_y0}] [expr {$x1 + 0.135}] [expr {$side * $strap_y1}]
+    rect li [expr {$x0 - 0.165}] [expr {$side * ($contact_y - 0.095)}] [expr {$x1 + 0.165}] [expr {$side * ($contact_y + 0.095)}]
+}
 
-# M1's straps are wide for a low gate resistance. M2's gate is fed through R_cas_damp, so its
-# straps are narrow to keep d and d1 off g2.
-mos_row 0 1.2 -0.8
-mos_row $row2 0.4 [expr {$last - 0.6}]
+# Source and drain columns, sources to the lower bus and drains to the upper
+for {set c 0} {$c <= $stacks} {incr c} {
+    set x [expr {$c * $pitch}]
+    set side [expr {$c % 2 ? 1 : -1}]
+    rect ndc [expr {$x - 0.085}] -0.935 [expr {$x + 0.085}] 0.935
+    rect li [expr {$x - 0.085}] -1.02 [expr {$x + 0.085}] 1.02
+    rect mcon [expr {$x - 0.085}] -0.805 [expr {$x + 0.085}] 0.805
+    rect m1 [expr {$x - 0.115}] -1.0 [expr {$x + 0.115}] 1.0
+    rect m1 [expr {$x - 0.13}] [expr {$side * 0.16}] [expr {$x + 0.13}] [expr {$side * 0.96}]
+    rect via1 [expr {$x - 0.13}] [expr {$side * 0.22}] [expr {$x + 0.13}] [expr {$side * 0.9}]
+}
+foreach side {1 -1} {
+    rect m2 -0.38 [expr {$side * 0.12}] [expr {$last + 0.38}] [expr {$side * 1.0}]
+    rect via2 -0.22 [expr {$side * 0.3}] [expr {$last + 0.22}] [expr {$side * 0.82}]
+}
+
+# Dummies, gate, source and drain shorted to the body rail
+foreach x [list [expr {-$dummy_offset}] [expr {$last + $dummy_offset}]] {
+    place lna_core_finger $x 0
+    rect m1 [expr {$x - 0.335}] -1.39 [expr {$x + 0.335}] 1.39
+}
+rect m1 -$rail -0.6 -$dummy_offset 0.6
+rect m1 [expr {$last + $dummy_offset}] -0.6 [expr {$last + $rail}] 0.6
+
+# M1's strap carries the whole gate from one end, so it is widened on metal1 to metal3. M2's gate is fed
+# through R_cas_damp, so its strap stays narrow to keep d off g2.
+set edge_left -7.115     ;# outer edges of the substrate ring's metal1
+set edge_right 186.115
+set edge_bottom -5.715
+set g_y0 -3.9           ;# metal2 of g, clear of the vss_out bus
+set g_y1 -5.2           ;# metal3 of g, under the s plate
+rect m1 -0.165 -2.36 [expr {$last + 0.165}] -1.36
+rect via1 -0.105 -2.3 [expr {$last + 0.105}] -1.42
+rect m2 $edge_left $g_y0 [expr {$last + 0.38}] -1.39
+rect via2 [expr {$edge_left + 0.2}] [expr {$g_y0 + 0.16}] [expr {$last + 0.2}] -1.55
+rect m3 $edge_left $g_y1 [expr {$last + 0.38}] -1.4
+rect m1 [expr {$first2 - 0.115}] 1.36 [expr {$last + 0.165}] 1.79
+rect m2 [expr {$last - 0.6}] 1.36 [expr {$last + 0.8}] 1.79
+rect via1 [expr {$last - 0.6}] 1.42 [expr {$last + 0.105}] 1.73
 
 # M1 WELL
+# M2 shares M1's p-well over the deep n-well
 set ring_x0 -$rail
 set ring_x1 [expr {$last + $rail}]
 set ring_y 2.65
@@ -142,35 +170,22 @@ set tap_y [expr {$well_y + 0.6}]
 foreach x [list $tap_x0 $tap_x1] { tap nsc nsd $x -$tap_y $x $tap_y }
 foreach y [list -$tap_y $tap_y] { tap nsc nsd $tap_x0 $y $tap_x1 $y }
 
-# M2 BODY TAPS
-# None below M2, where d1 crosses
-set top2 [expr {$row2 + 1.9}]
-set side2 [expr {$well_y + $well_width + 0.35}]
-foreach x [list $ring_x0 $ring_x1] { tap psc psd $x $side2 $x $top2 }
-tap psc psd $ring_x0 $top2 $ring_x1 $top2
-
 # TRANSISTOR WIRING
-# s, d1 and d plates on metal3
+# s on a metal4 plate down to the bottom edge, over g's metal3
 set plate_x0 -0.38
 set plate_x1 [expr {$last + 0.38}]
-set edge_left -7.115     ;# outer edges of the substrate ring's metal1
-set edge_right 186.115
-set edge_bottom -5.715
-rect m3 $plate_x0 $edge_bottom $plate_x1 -0.2
-rect m3 $plate_x0 0.2 $plate_x1 [expr {$row2 - 0.2}]
-set d_y0 [expr {$top2 + 0.25}]
+rect m3 $plate_x0 -1.0 $plate_x1 -0.2
+rect via3 -0.22 -0.82 [expr {$last + 0.22}] -0.3
+rect m4 $plate_x0 $edge_bottom $plate_x1 -0.2
+
+# d along the row on metal3, up at its right end, and over the resistors to the right edge
+set d_y0 8.05
 set d_y1 [expr {$d_y0 + 2.9}]
-rect m3 $plate_x0 [expr {$row2 + 0.2}] $plate_x1 $d_y1
-rect via2 -0.22 [expr {$d_y0 + 0.2}] [expr {$last + 0.22}] [expr {$d_y1 - 0.2}]
-
-# g to both M1 straps, and their far ends joined
-rect m2 $edge_left -2.36 -0.8 2.36
-rect m3 $edge_left -2.36 -0.8 2.36
-rect via2 -6.9 -2.2 -1.0 2.2
-rect m2 [expr {$last + 0.8}] -2.36 [expr {$last + 1.5}] 2.36
-
-# d to the right edge
-rect m2 $plate_x0 $d_y0 $edge_right $d_y1
+set riser_x0 [expr {$last - 3.0}]
+rect m3 $plate_x0 0.2 $plate_x1 2.0
+rect m3 $riser_x0 0.2 $plate_x1 $d_y1
+rect via2 [expr {$riser_x0 + 0.2}] [expr {$d_y0 + 0.2}] [expr {$last + 0.2}] [expr {$d_y1 - 0.2}]
+rect m2 $riser_x0 $d_y0 $edge_right $d_y1
 rect m1 [expr {$ring_x1 + 0.5}] $d_y0 [expr {$edge_right - 1.0}] $d_y1
 rect via1 [expr {$ring_x1 + 0.6}] [expr {$d_y0 + 0.1}] [expr {$edge_right - 1.1}] [expr {$d_y1 - 0.1}]
 
@@ -179,13 +194,13 @@ stack $tap_x0 $tap_y 1 4
 
 # RESISTORS
 # The generic poly resistor's heads lie 0.05 to 2.1 beyond each end of its body
-set res_x 63.8
+set res_x [expr {$last + 11.44}]
 set res_end [expr {$res_l / 2}]
 set damp_end [expr {$damp_l / 2}]
-set g2_y $row2
+set g2_y 5.9
 place lna_core_rpoly $res_x 0 90
 place lna_core_rdamp $res_x $g2_y 90
-set rcas_x 85.3
+set rcas_x [expr {$last + 32.94}]
 place lna_core_rcas $rcas_x $g2_y 90
 
 # R_gnd, with vss_in from the p-well ring and down to the bottom edge
@@ -197,10 +212,10 @@ rect via1 [expr {$res_x - $res_end - 1.55}] -0.3 [expr {$res_x - $res_end - 0.55
 rect m1 [expr {$res_x + $res_end + 0.15}] $edge_bottom [expr {$res_x + $res_end + 1.95}] -1.9
 
 # g2 to R_cas_damp, and under it to R_cas
-rect m2 [expr {$last + 0.8}] [expr {$row2 - 3.2}] [expr {$res_x - $damp_end - 0.15}] [expr {$row2 + 1.56}]
+rect m2 [expr {$last + 0.8}] 1.36 [expr {$res_x - $damp_end - 0.15}] [expr {$g2_y + 1.56}]
 rect via1 [expr {$res_x - $damp_end - 1.55}] [expr {$g2_y - 1.5}] [expr {$res_x - $damp_end - 0.55}] [expr {$g2_y + 1.5}]
-rect m2 [expr {$res_x - $damp_end - 0.15}] [expr {$row2 - 3.2}] [expr {$rcas_x - 11.0}] [expr {$row2 - 2.4}]
-rect m2 [expr {$rcas_x - 12.3}] [expr {$row2 - 3.2}] [expr {$rcas_x - 11.0}] [expr {$g2_y + 0.3}]
+rect m2 [expr {$res_x - $damp_end - 0.15}] [expr {$g2_y - 3.2}] [expr {$rcas_x - 11.0}] [expr {$g2_y - 2.4}]
+rect m2 [expr {$rcas_x - 12.3}] [expr {$g2_y - 3.2}] [expr {$rcas_x - 11.0}] [expr {$g2_y + 0.3}]
 rect m1 [expr {$rcas_x - 12.3}] [expr {$g2_y - 0.3}] [expr {$rcas_x - 10.4}] [expr {$g2_y + 0.3}]
 rect via1 [expr {$rcas_x - 12.1}] [expr {$g2_y - 0.13}] [expr {$rcas_x - 11.2}] [expr {$g2_y + 0.13}]
 
@@ -217,8 +232,8 @@ set mim_y [expr {$d_y1 + 15.85}]   ;# MIM cap 1.34 clear of the d plate on metal
 set mim_dx 32.06
 set mim_dy 30.6
 set bank {
-    dec dec cas dec dec dec
-    dec dec cas dec dec dec
+    dec dec dec cas dec dec
+    dec dec dec cas dec dec
     dec dec dec dec dec dec
     dec dec dec dec dec dec
     dec dec rf  rf  rf  rf
@@ -251,7 +266,6 @@ for {set row 0} {$row < 5} {incr row} {
 }
 
 # Feeds to the band below
-set cas_x [expr {$mim_x + 2 * $mim_dx}]
 set bank_y [expr {$mim_y - 14.305}]
 rect m4 [expr {$tap_x0 - 0.35}] $tap_y [expr {$tap_x0 + 0.35}] $bank_y
 stack [expr {$res_x + $damp_end + 1.05}] [expr {$g2_y + 0.8}] 1 4
@@ -279,7 +293,8 @@ rect m3 [expr {$rdec_x - $rdec_w}] $plate_top [expr {$rdec_x + $rdec_w}] [expr {
 set ring_top [expr {$rdec_y + 3.6}]
 set edge_top [expr {$ring_top + 0.115}]
 rect m3 [expr {$rdec_x - $rdec_w}] [expr {$rdec_y + 0.88}] $edge_right $edge_top
-rect m3 [expr {$cas_x - 15.43}] $plate_top [expr {$mim_x + 5 * $mim_dx + 15.43}] [expr {$rdec_y + 0.88}]
+set rf_x [expr {$mim_x + 2 * $mim_dx}]
+rect m3 [expr {$rf_x - 15.43}] $plate_top [expr {$mim_x + 5 * $mim_dx + 15.43}] [expr {$rdec_y + 0.88}]
 rect m4 $edge_left [expr {$plate_top + 0.45}] [expr {$edge_right - 2.1}] $edge_top
 
 # SUBSTRATE RING
@@ -288,7 +303,6 @@ set ring_right [expr {$edge_right - 0.115}]
 set ring_bottom [expr {$edge_bottom + 0.115}]
 foreach x [list $ring_left $ring_right] { tap psc psd $x $ring_bottom $x $ring_top }
 foreach y [list $ring_bottom $ring_top] { tap psc psd $ring_left $y $ring_right $y }
-rect m1 $ring_left [expr {$row2 + 0.8}] $ring_x0 [expr {$row2 + 1.4}]
 for {set x -4.0} {$x < 182.0} {set x [expr {$x + 2.0}]} { stack $x $ring_top 1 3 }
 
 # The sides carry R_gnd's return to the vss_out bus. They keep clear of the s plate, and break
@@ -296,14 +310,13 @@ for {set x -4.0} {$x < 182.0} {set x [expr {$x + 2.0}]} { stack $x $ring_top 1 3
 set bus_w 1.6
 bus $edge_left $edge_bottom [expr {$plate_x0 - 0.5}] [expr {$edge_bottom + $bus_w}]
 bus [expr {$vss_in_x + 3.4}] $edge_bottom $edge_right [expr {$edge_bottom + $bus_w}]
-bus $edge_left $edge_bottom [expr {$edge_left + $bus_w}] -2.8
-bus $edge_left 2.8 [expr {$edge_left + $bus_w}] $edge_top
+bus $edge_left -1.05 [expr {$edge_left + $bus_w}] $edge_top
 bus [expr {$edge_right - $bus_w}] $edge_bottom $edge_right [expr {$d_y0 - 0.45}]
 bus [expr {$edge_right - $bus_w}] [expr {$d_y1 + 0.45}] $edge_right $edge_top
 
 # PORTS
-label_port g m2 $edge_left -1.0 [expr {$edge_left + 0.6}] 1.0
-label_port s m3 10.0 $edge_bottom 40.0 [expr {$edge_bottom + 0.5}]
+label_port g m2 $edge_left -3.0 [expr {$edge_left + 0.6}] -2.0
+label_port s m4 10.0 $edge_bottom 40.0 [expr {$edge_bottom + 0.5}]
 label_port d m2 [expr {$edge_right - 0.6}] $d_y0 $edge_right $d_y1
 label_port vdd m4 80.0 [expr {$edge_top - 0.6}] 110.0 $edge_top
 label_port vss_in m2 $vss_in_x $edge_bottom [expr {$vss_in_x + 2.9}] [expr {$edge_bottom + 0.5}]

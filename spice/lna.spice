@@ -1,8 +1,8 @@
 * GATE RESISTANCE ESTIMATE
-* Distributed poly of fingers contacted at both ends, one poly contact at each end of every finger,
-* and the metal strap. The kit's sheet and contact parameters follow the res corner.
-.subckt lna_gate_resistance a b fingers=120 finger_w=2 gate_l=0.15 strap=0.3
-r_est a b {sw_rp1*finger_w/gate_l/(12*fingers) + sw_rcp1/(2*fingers) + strap}
+* Distributed poly of fingers contacted at one end, one poly contact a finger, and the metal strap.
+* The kit's sheet and contact parameters follow the res corner.
+.subckt lna_gate_resistance a b fingers=120 finger_w=2 gate_l=0.15 strap=0.45
+r_est a b {sw_rp1*finger_w/gate_l/(3*fingers) + sw_rcp1/fingers + strap}
 .ends
 
 * PAD ESTIMATES
@@ -21,8 +21,8 @@ c_shield vss sub {180f*pad_scale}
 * Ls of 1.3 nH holds mu above 1.05 with ground returns of up to 0.75 nH each. It lowers M1's gain near
 * 5.6 GHz, where the two returns resonate with the couplings between the grounds.
 .param f_center=2.14g q_onchip=8 ls_value=1.3n ld_value=5n
-* strap from the layout: M1's met1 and met2 straps fed from the cell's left edge, and one mcon at each finger end
-xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.67
+* strap from the layout: M1's met1 to met3 strap below the row, fed from the cell's left edge, and one mcon a finger
+xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.45
 xcore g s d vdd vss_in vss_out lna_core
 ls s ls_loss {ls_value}
 rls ls_loss vss_in {6.2831853*f_center*ls_value/q_onchip}

@@ -24,9 +24,9 @@ def estimate(res_corner, tmp_path):
     return float(found[1])
 
 
-# Hand figures: poly 48.2 ohm/sq times 2/0.15 squares over 12 times 40 fingers, plus one 145 ohm contact at
-# each end of every finger, all 80 in parallel. The high corner takes 55.6 ohm/sq and 229 ohm.
-@pytest.mark.parametrize("res_corner, expected", [("nom", 48.2 * 2 / 0.15 / 480 + 145 / 80), ("high", 55.6 * 2 / 0.15 / 480 + 229 / 80)])
+# Hand figures: poly 48.2 ohm/sq times 2/0.15 squares over 3 times 40 fingers, each contacted at one end, plus
+# one 145 ohm contact a finger, all 40 in parallel. The high corner takes 55.6 ohm/sq and 229 ohm.
+@pytest.mark.parametrize("res_corner, expected", [("nom", 48.2 * 2 / 0.15 / 120 + 145 / 40), ("high", 55.6 * 2 / 0.15 / 120 + 229 / 40)])
 def test_estimate_on_a_known_geometry(res_corner, expected, tmp_path):
     assert estimate(res_corner, tmp_path) == pytest.approx(expected, rel=1e-3)
 
