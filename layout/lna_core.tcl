@@ -70,12 +70,14 @@ load lna_core
 # Each stack is source, M1's gate, d1, M2's gate and drain on one diffusion, and neighbours mirror so
 # that they share source and drain columns. Column c lies at c times the pitch, sources on even c.
 set stacks 120
-set pitch 0.8           ;# 0.29 contacted column, 0.15 gate, 0.21 d1, 0.15 gate
+set column 0.29         ;# contacted source or drain
+set gate_l 0.15
+set d1_length 0.21      ;# poly spacing, the shortest diffusion without a contact
+set pitch [expr {$column + 2 * $gate_l + $d1_length}]
 set last [expr {$stacks * $pitch}]
-set gate_offset 0.22    ;# gate centre from its contacted column
-set d1_gap 0.21         ;# poly spacing, the shortest uncontacted diffusion
+set gate_offset [expr {($column + $gate_l) / 2}]
 set endcap 1.13         ;# open gate end, 0.13 past the diffusion
-set strap_y0 1.34       ;# poly strap, d1_gap beyond the other gate's end
+set strap_y0 [expr {$endcap + $d1_length}]   ;# poly strap, one poly spacing beyond the other gate's end
 set strap_y1 1.67
 set contact_y 1.505     ;# one poly contact on the strap at each gate
 set dummy_offset 0.88   ;# dummy on its own diffusion, clear of the end source
@@ -89,9 +91,11 @@ for {set c 0} {$c < $stacks} {incr c} {
     set far [expr {($c + 1) * $pitch - $gate_offset}]
     if {$c % 2} { set gates [list $far -1 $near 1] } else { set gates [list $near -1 $far 1] }
     foreach {x side} $gates {
-        rect nfet [expr {$x - 0.075}] -1.0 [expr {$x + 0.075}] 1.0
-        rect poly [expr {$x - 0.075}] [expr {$side * 1.0}] [expr {$x + 0.075}] [expr {$side * $strap_y0}]
-        rect poly [expr {$x - 0.075}] [expr {-$side * 1.0}] [expr {$x + 0.075}] [expr {-$side * $endcap}]
+        set x0 [expr {$x - $gate_l / 2}]
+        set x1 [expr {$x + $gate_l / 2}]
+        rect nfet $x0 -1.0 $x1 1.0
+        rect poly $x0 [expr {$side * 1.0}] $x1 [expr {$side * $strap_y0}]
+        rect poly $x0 [expr {-$side * 1.0}] $x1 [expr {-$side * $endcap}]
         rect pc [expr {$x - 0.085}] [expr {$side * ($contact_y - 0.085)}] [expr {$x + 0.085}] [expr {$side * ($contact_y + 0.085)}]
         rect mcon [expr {$x - 0.085}] [expr {$side * ($contact_y - 0.085)}] [expr {$x + 0.085}] [expr {$side * ($contact_y + 0.085)}]
     }
@@ -105,20 +109,23 @@ foreach {x0 x1 side} [list $first1 $last1 -1 $first2 $last2 1] {
     rect li [expr {$x0 - 0.165}] [expr {$side * ($contact_y - 0.095)}] [expr {$x1 + 0.165}] [expr {$side * ($contact_y + 0.095)}]
 }
 
-# Source and drain columns, sources to the lower bus and drains to the upper
+# Source and drain columns, sources to the lower bus and drains to the upper. Metal1 covers only the
+# half of a column that meets its bus, so that s and d face each other on local interconnect alone.
 for {set c 0} {$c <= $stacks} {incr c} {
     set x [expr {$c * $pitch}]
     set side [expr {$c % 2 ? 1 : -1}]
     rect ndc [expr {$x - 0.085}] -0.935 [expr {$x + 0.085}] 0.935
     rect li [expr {$x - 0.085}] -1.02 [expr {$x + 0.085}] 1.02
-    rect mcon [expr {$x - 0.085}] -0.805 [expr {$x + 0.085}] 0.805
-    rect m1 [expr {$x - 0.115}] -1.0 [expr {$x + 0.115}] 1.0
-    rect m1 [expr {$x - 0.13}] [expr {$side * 0.16}] [expr {$x + 0.13}] [expr {$side * 0.96}]
-    rect via1 [expr {$x - 0.13}] [expr {$side * 0.22}] [expr {$x + 0.13}] [expr {$side * 0.9}]
+    rect mcon [expr {$x - 0.085}] [expr {$side * 0.26}] [expr {$x + 0.085}] [expr {$side * 0.805}]
+    rect m1 [expr {$x - 0.115}] [expr {$side * 0.2}] [expr {$x + 0.115}] [expr {$side * 1.0}]
+    rect m1 [expr {$x - 0.13}] [expr {$side * 0.54}] [expr {$x + 0.13}] [expr {$side * 0.96}]
+    rect via1 [expr {$x - 0.13}] [expr {$side * 0.6}] [expr {$x + 0.13}] [expr {$side * 0.9}]
 }
+
+# The buses keep to the outer halves of the row, a micron apart, to hold the coupling from d to s down
 foreach side {1 -1} {
-    rect m2 -0.38 [expr {$side * 0.12}] [expr {$last + 0.38}] [expr {$side * 1.0}]
-    rect via2 -0.22 [expr {$side * 0.3}] [expr {$last + 0.22}] [expr {$side * 0.82}]
+    rect m2 -0.38 [expr {$side * 0.5}] [expr {$last + 0.38}] [expr {$side * 1.0}]
+    rect via2 -0.22 [expr {$side * 0.59}] [expr {$last + 0.22}] [expr {$side * 0.91}]
 }
 
 # Dummies, gate, source and drain shorted to the body rail
@@ -174,16 +181,16 @@ foreach y [list -$tap_y $tap_y] { tap nsc nsd $tap_x0 $y $tap_x1 $y }
 # s on a metal4 plate down to the bottom edge, over g's metal3
 set plate_x0 -0.38
 set plate_x1 [expr {$last + 0.38}]
-rect m3 $plate_x0 -1.0 $plate_x1 -0.2
-rect via3 -0.22 -0.82 [expr {$last + 0.22}] -0.3
-rect m4 $plate_x0 $edge_bottom $plate_x1 -0.2
+rect m3 $plate_x0 -1.0 $plate_x1 -0.5
+rect via3 -0.22 -0.91 [expr {$last + 0.22}] -0.59
+rect m4 $plate_x0 $edge_bottom $plate_x1 -0.5
 
 # d along the row on metal3, up at its right end, and over the resistors to the right edge
 set d_y0 8.05
 set d_y1 [expr {$d_y0 + 2.9}]
 set riser_x0 [expr {$last - 3.0}]
-rect m3 $plate_x0 0.2 $plate_x1 2.0
-rect m3 $riser_x0 0.2 $plate_x1 $d_y1
+rect m3 $plate_x0 0.5 $plate_x1 2.0
+rect m3 $riser_x0 0.5 $plate_x1 $d_y1
 rect via2 [expr {$riser_x0 + 0.2}] [expr {$d_y0 + 0.2}] [expr {$last + 0.2}] [expr {$d_y1 - 0.2}]
 rect m2 $riser_x0 $d_y0 $edge_right $d_y1
 rect m1 [expr {$ring_x1 + 0.5}] $d_y0 [expr {$edge_right - 1.0}] $d_y1
