@@ -21,14 +21,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 70 0 0 {name=l_m1_d_0 lab=d1[118:1]}
-C {lab_pin.sym} -20 100 0 0 {name=l_m1_g_0 lab=g}
-C {lab_pin.sym} 20 130 0 0 {name=l_m1_s_0 lab=s}
-C {lab_pin.sym} 20 100 0 0 {name=l_m1_b_0 lab=vss_in}
+C {lab_pin.sym} 20 70 0 0 {name=l40 lab=d1[118:1]}
+C {lab_pin.sym} -20 100 0 0 {name=l41 lab=g}
+C {lab_pin.sym} 20 130 0 0 {name=l42 lab=s}
+C {lab_pin.sym} 20 100 0 0 {name=l43 lab=vss_in}
 T {120 stacks of 2 um: Cgs and Ls give the noise match near 1.8 kohm at the pad.
 Own p-well over deep n-well, tied to vss_in: on the substrate of vss_out its
 source junction coupled the output ground into the input loop.
-Sources are shared with the mirrored neighbour, d1 is 0.21 um of diffusion with no contact} 50 110 0 0 0.25 0.25 {}
+Junctions as drawn: half of a source column shared with the mirrored neighbour, half of d1's 0.21 um} 50 110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=M1[0]
 W=2
 L=0.15
@@ -39,10 +39,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -280 70 0 0 {name=l_m1_d_-300 lab=d1[0]}
-C {lab_pin.sym} -320 100 0 0 {name=l_m1_g_-300 lab=g}
-C {lab_pin.sym} -280 130 0 0 {name=l_m1_s_-300 lab=s}
-C {lab_pin.sym} -280 100 0 0 {name=l_m1_b_-300 lab=vss_in}
+C {lab_pin.sym} -280 70 0 0 {name=l44 lab=d1[0]}
+C {lab_pin.sym} -320 100 0 0 {name=l45 lab=g}
+C {lab_pin.sym} -280 130 0 0 {name=l46 lab=s}
+C {lab_pin.sym} -280 100 0 0 {name=l47 lab=vss_in}
 C {sky130_fd_pr/nfet_01v8.sym} -600 100 0 0 {name=M1[119]
 W=2
 L=0.15
@@ -53,10 +53,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -580 70 0 0 {name=l_m1_d_-600 lab=d1[119]}
-C {lab_pin.sym} -620 100 0 0 {name=l_m1_g_-600 lab=g}
-C {lab_pin.sym} -580 130 0 0 {name=l_m1_s_-600 lab=s}
-C {lab_pin.sym} -580 100 0 0 {name=l_m1_b_-600 lab=vss_in}
+C {lab_pin.sym} -580 70 0 0 {name=l48 lab=d1[119]}
+C {lab_pin.sym} -620 100 0 0 {name=l49 lab=g}
+C {lab_pin.sym} -580 130 0 0 {name=l50 lab=s}
+C {lab_pin.sym} -580 100 0 0 {name=l51 lab=vss_in}
 T {end stacks: their outer source column is their own} -700 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2[119:0]
 W=2
@@ -68,10 +68,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -90 0 0 {name=l_m2_d_0 lab=d}
-C {lab_pin.sym} -20 -60 0 0 {name=l_m2_g_0 lab=g2}
-C {lab_pin.sym} 20 -30 0 0 {name=l_m2_s_0 lab=d1[119:0]}
-C {lab_pin.sym} 20 -60 0 0 {name=l_m2_b_0 lab=vss_in}
+C {lab_pin.sym} 20 -90 0 0 {name=l52 lab=d}
+C {lab_pin.sym} -20 -60 0 0 {name=l53 lab=g2}
+C {lab_pin.sym} 20 -30 0 0 {name=l54 lab=d1[119:0]}
+C {lab_pin.sym} 20 -60 0 0 {name=l55 lab=vss_in}
 T {merged with M1 on one diffusion, so d1 carries no contact or metal. Its body
 is M1's p-well, so the drain junction sits on vss_in} 50 -50 0 0 0.25 0.25 {}
 T {CASCODE GATE FILTER} 400 -460 0 0 0.4 0.4 {}
