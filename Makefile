@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling enable-off esd-size down-diode-ground datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off esd-size down-diode-ground datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -104,6 +104,22 @@ coupling: netlists extract
 	python3 -m impadine.records records/coupling.toml mu,mu_floor,s21,s11 \
 	  --title "Written by make coupling from signoff sim records/coupling.toml sp, one run a case." \
 	  $(COUPLING_CASES:%=--values - build/records/coupling_%.csv) > records/coupling.md
+
+# The square of ground returns in steps of 0.1 nH at fast_cold, in one signoff sim run over every case, with the
+# two bond wires coupled at the sp bench's limit. The last line names the case of the lowest mu to 30 GHz.
+GROUND_RETURNS := 0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.7n,0.75n
+GROUND_RETURNS_RUNS := build/signoff/ground_returns.sim.sp
+
+ground-returns: netlists extract
+	rm -f $(GROUND_RETURNS_RUNS)/spec/values.csv
+	signoff sim records/ground_returns.toml sp --corner fast_cold --samples 0 -j 3 \
+	  --at l_ground_in=$(GROUND_RETURNS) --at l_ground_out=$(GROUND_RETURNS) --at 'k_ground={k_ground_limit}' || [ $$? = 1 ]
+	python3 -m impadine.records records/ground_returns.toml mu,f_mu,mu_30g,f_mu_30g \
+	  --title "Written by make ground-returns from signoff sim records/ground_returns.toml sp --corner fast_cold over the square of ground returns, k_ground at k_ground_limit of benches/sp.sp." \
+	  --values - $(GROUND_RETURNS_RUNS)/spec/values.csv > records/ground_returns.md
+	awk -F, '$$1 == "mu_30g" && (low == "" || $$3 < low) { low = $$3; where = $$2 } $$1 == "f_mu_30g" { frequency[$$2] = $$3 } \
+	  END { printf "\nThe lowest mu to 30 GHz is %.4g at %.3g GHz, at %s.\n", low, frequency[where], where }' \
+	  $(GROUND_RETURNS_RUNS)/spec/values.csv >> records/ground_returns.md
 
 # S-parameters at 2.14 GHz and the supply current with en held low, at every corner, for the datasheet.
 # Every diode of lna_padcap's schematic scaled, from a quarter to four times the drawn size, at tt.

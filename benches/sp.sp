@@ -25,6 +25,12 @@ c_grounds_extra vss_in vss_out {c_grounds_extra}
 c_well_extra vss_in vdd {c_well_extra}
 r_join vss_in vss_out {r_join}
 
+* GROUND COUPLING LIMIT
+* The datasheet's largest coupling between the two ground bond wires. The grid below and the rows at the
+* corners of the square of returns take k_ground at this value.
+.param k_ground_limit=0.2
+.csparam k_ground_limit={k_ground_limit}
+
 * DEVICE UNDER TEST
 xlna rfin rfout iref en vdd vss_in vss_out lna
 
@@ -65,20 +71,18 @@ let f_peak_ghz = frequency[peak_index] / 1e9
 echo "f_peak_ghz = $&f_peak_ghz"
 
 * STABILITY
-sp dec 100 10meg 10g
+* One sweep to 30 GHz serves both windows; its points up to 10 GHz are those of a sweep that ends there.
+sp dec 100 10meg 30g
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
-let mu_min = vecmin(mu)
+let mu_min_30g = vecmin(mu)
+let f_mu_min_30g_ghz = vecmax((mu le mu_min_30g) * frequency) / 1e9
+echo "mu_min_30g = $&mu_min_30g"
+echo "f_mu_min_30g_ghz = $&f_mu_min_30g_ghz"
+let up_to_10g = frequency le 10.001e9
+let mu_min = vecmin(mu + 1e9 * (1 - up_to_10g))
+let f_mu_min_ghz = vecmax((mu le mu_min) * up_to_10g * frequency) / 1e9
 echo "mu_min = $&mu_min"
-let index = 0
-let f_mu_min = 0
-while index < length(mu)
-  if mu[index] <= mu_min
-    let f_mu_min = frequency[index]
-  end
-  let index = index + 1
-end
-let f_mu_min_ghz = f_mu_min / 1e9
 echo "f_mu_min_ghz = $&f_mu_min_ghz"
 let margin = 1e9
 let f_margin = 0
@@ -117,5 +121,36 @@ end
 let f_z_vdd_peak_ghz = f_z / 1e9
 echo "z_vdd_peak_ohm = $&z_vdd_peak_ohm"
 echo "f_z_vdd_peak_ghz = $&f_z_vdd_peak_ghz"
+
+* GROUND RETURN GRID
+* The grid alters the returns and their coupling in place, so it runs after every other analysis. At 30 points a
+* decade each case's lowest mu came within 0.003 of a sweep at 400 points a decade, and the grid's within 0.001.
+set returns_nh = ( 0.1 0.2 0.3 0.5 0.75 )
+set mu_grid_min = 1e9
+foreach l_in $returns_nh
+  foreach l_out $returns_nh
+    let l_in_h = $l_in * 1e-9
+    let l_out_h = $l_out * 1e-9
+    alter l.xboard.l_vss_in inductance = $&l_in_h
+    alter l.xboard.l_vss_out inductance = $&l_out_h
+    alter k.xboard.k_ground coefficient = $&k_ground_limit
+    sp dec 30 10meg 30g
+    let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+    let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+    let case_min = vecmin(mu)
+    if case_min < $mu_grid_min
+      let case_f_ghz = vecmax((mu le case_min) * frequency) / 1e9
+      set mu_grid_min = "$&case_min"
+      set mu_grid_l_in = "$l_in"
+      set mu_grid_l_out = "$l_out"
+      set f_mu_grid_ghz = "$&case_f_ghz"
+    end
+    destroy
+  end
+end
+echo "mu_grid_min = $mu_grid_min"
+echo "f_mu_grid_ghz = $f_mu_grid_ghz"
+echo "l_grid_in_nh = $mu_grid_l_in"
+echo "l_grid_out_nh = $mu_grid_l_out"
 .endc
 .end
