@@ -28,7 +28,7 @@ r_join vss_in vss_out {r_join}
 * GROUND COUPLING LIMIT
 * The datasheet's largest coupling between the two ground bond wires. The grid below and the rows at the
 * corners of the square of returns take k_ground at this value.
-.param k_ground_limit=0.2
+.param k_ground_limit=0.3
 .csparam k_ground_limit={k_ground_limit}
 
 * DEVICE UNDER TEST
@@ -125,15 +125,18 @@ echo "f_z_vdd_peak_ghz = $&f_z_vdd_peak_ghz"
 * GROUND RETURN GRID
 * The grid alters the returns and their coupling in place, so it runs after every other analysis. At 30 points a
 * decade each case's lowest mu came within 0.003 of a sweep at 400 points a decade, and the grid's within 0.001.
+* mu does not fall steadily with the coupling, so the grid takes both ends of its range.
 set returns_nh = ( 0.1 0.2 0.3 0.5 0.75 )
+set k_top = "$&k_ground_limit"
 set mu_grid_min = 1e9
-foreach l_in $returns_nh
+foreach k_case 0 $k_top
+ foreach l_in $returns_nh
   foreach l_out $returns_nh
     let l_in_h = $l_in * 1e-9
     let l_out_h = $l_out * 1e-9
     alter l.xboard.l_vss_in inductance = $&l_in_h
     alter l.xboard.l_vss_out inductance = $&l_out_h
-    alter k.xboard.k_ground coefficient = $&k_ground_limit
+    alter k.xboard.k_ground coefficient = $k_case
     sp dec 30 10meg 30g
     let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
     let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
@@ -144,13 +147,16 @@ foreach l_in $returns_nh
       set mu_grid_l_in = "$l_in"
       set mu_grid_l_out = "$l_out"
       set f_mu_grid_ghz = "$&case_f_ghz"
+      set mu_grid_k = "$k_case"
     end
     destroy
   end
+ end
 end
 echo "mu_grid_min = $mu_grid_min"
 echo "f_mu_grid_ghz = $f_mu_grid_ghz"
 echo "l_grid_in_nh = $mu_grid_l_in"
 echo "l_grid_out_nh = $mu_grid_l_out"
+echo "k_grid = $mu_grid_k"
 .endc
 .end

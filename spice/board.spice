@@ -1,6 +1,6 @@
 * Board side of every bench: the input network in front of rfin, the supply lead and the two ground returns
 
-.param lg_value=9.6n lg_q=30 c_block=22p l_supply=1n
+.param lg_value=9.4n lg_q=30 c_block=22p l_supply=1n
 .param l_ground=0.5n l_ground_in={l_ground} l_ground_out={l_ground} k_ground=0
 
 .subckt lna_board src rfin vdd_supply vdd vss_in vss_out
