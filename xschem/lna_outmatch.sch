@@ -36,9 +36,9 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
 r="'2*(sw_rcp1/117 + sw_rp1*1.9/40)'"}
-T {5.5 ohm: spoils C2's Q above the band. Without it the tap's return current rang the two
-ground leads near 6 GHz, and mu fell to 0.93 at fast_cold with 0.75 and 0.2 nH returns coupled by 0.3.
-In the band it costs 0.35 dB of S21 and under 0.01 dB of noise figure. r is the generator's heads} 330 240 0 0 0.25 0.25 {}
+T {8.3 ohm at tt: spoils C2's Q above the band. Without it the tap's return current rang the two
+ground leads near 5 to 6 GHz, and mu fell to 0.93 at fast_cold with 0.75 and 0.2 nH returns coupled by 0.3.
+In the band it costs 0.6 dB of S21 and 0.01 dB of noise figure. r is the generator's heads} 330 240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 170 0 0 {name=l5 lab=c2_return}
 C {lab_pin.sym} 300 230 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R_leak
