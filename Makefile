@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling enable-off esd-size down-diode-ground datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling enable-off esd-size pair-size down-diode-ground datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -108,7 +108,7 @@ coupling: netlists extract
 # S-parameters at 2.14 GHz and the supply current with en held low, at every corner, for the datasheet.
 # Every diode of lna_padcap's schematic scaled, from a quarter to four times the drawn size, at tt.
 ESD_SCALES := 0.25 0.5 1 2 4
-ESD_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,s11,s21,nf
+ESD_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown,s11,s21,nf
 
 esd-size: netlists extract
 	@mkdir -p build/records/esd_size
@@ -121,6 +121,35 @@ esd-size: netlists extract
 	python3 -m impadine.records records/pad_network.toml $(ESD_ROWS) \
 	  --title "Written by make esd-size from signoff sim records/pad_network.toml esd sp noise --corner tt, every diode of lna_padcap's schematic scaled by the factor in the first column." \
 	  $(foreach scale,$(ESD_SCALES),--values "diodes x$(scale)" build/signoff/esd_size_$(scale)/spec/values.csv) > records/esd_size.md
+
+# The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu at fast_cold with both
+# ground returns at 0.75 nH.
+PAIR_SCALES := 1 2 4 8 16
+PAIR_RETURNS := l_ground=0.75n
+PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown
+PAIR_GROUND_ROWS := esd_vdd_vss_in_positive_vdd,esd_vdd_vss_in_negative_vdd,esd_vdd_vss_in_positive_vss_in,esd_vdd_vss_in_negative_vss_in,esd_vdd_vss_in_positive_vss_out,esd_vdd_vss_in_negative_vss_out
+
+pair-size: netlists extract
+	@mkdir -p build/records/pair_size
+	@set -e; for scale in $(PAIR_SCALES); do \
+	  python3 -m impadine.esdscale --pair build/netlist/subckt/lna_padcap.spice $$scale build/records/pair_size/lna_padcap_$$scale.spice; \
+	  rm -rf build/signoff/pair_size_$$scale build/signoff/pair_size_mu_$$scale; \
+	  signoff sim -D padcap=build/records/pair_size/lna_padcap_$$scale.spice records/pad_network.toml esd \
+	    --corner tt --samples 0 --out build/signoff/pair_size_$$scale || [ $$? = 1 ]; \
+	  signoff sim -D padcap=build/records/pair_size/lna_padcap_$$scale.spice records/pad_network.toml sp \
+	    --corner fast_cold --samples 0 --at $(PAIR_RETURNS) --out build/signoff/pair_size_mu_$$scale || [ $$? = 1 ]; \
+	done
+	python3 -m impadine.records records/pad_network.toml $(PAIR_ROWS) \
+	  --title "Written by make pair-size from signoff sim records/pad_network.toml esd --corner tt, the ground pair of lna_padcap's schematic scaled by the factor in the first column." \
+	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_$(scale)/spec/values.csv) > records/pair_size.md
+	echo >> records/pair_size.md
+	python3 -m impadine.records records/pad_network.toml $(PAIR_GROUND_ROWS) \
+	  --title "Peak voltage from vdd to vss_in in the same runs." \
+	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_$(scale)/spec/values.csv) >> records/pair_size.md
+	echo >> records/pair_size.md
+	python3 -m impadine.records records/pad_network.toml mu_floor \
+	  --title "Written by make pair-size from signoff sim records/pad_network.toml sp --corner fast_cold --at $(PAIR_RETURNS)." \
+	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_mu_$(scale)/spec/values.csv) >> records/pair_size.md
 
 # The down diode's anode in the p-substrate on vss_out, against the built one in the vss_in p-well.
 down-diode-ground: netlists extract

@@ -3,22 +3,11 @@ Impadine HBM zaps of 2 kV at rfin against vdd, vss_in and vss_out in both polari
 .include ../spice/lna.spice
 
 * PAD RING CLAMP
-* The vdd to ground clamp belongs to the pad ring of the chip that places the IP, not to the IP. It stands
-* here as what the IP needs of it: no current below its holding voltage, then its on-resistance, and a body
-* diode the other way. The holding voltage sits above the 1.9 V supply, so the clamp can't latch. Its knee
-* is a diode of emission coefficient 0.1, which adds 0.09 V at 1.33 A. Both diodes are held at 27 C, so
-* that the clamp is the same at every corner; the knee's saturation current would otherwise grow by 1e32
-* at 85 C and short vdd to vss_out.
-.param clamp_hold=2.0 clamp_on_ohm=1.0
-.subckt ring_clamp vdd vss
-d_on vdd knee clamp_knee temp=27
-v_hold knee hold dc {clamp_hold}
-r_on hold vss {clamp_on_ohm}
-d_body vss vdd clamp_body temp=27
-.model clamp_knee d(is=1e-15 n=0.1)
-.model clamp_body d(is=1e-15 n=1 rs={clamp_on_ohm})
-.ends
-xring_clamp vdd vss_out ring_clamp
+* The kit's own 1.8 V clamp from vdd to vss_out stands for the pad ring of the chip that places the IP. Its
+* RC trigger holds it on for about 1 us, so it conducts through the whole zap.
+.include lvclamp.spice
+xring_clamp vdd ring_ogc vss_out lvclamp
+r_ring_ogc ring_ogc 0 1e9
 
 * PINS
 * The pin zapped against is held at the bench's ground, and every other pin floats behind 1 Gohm.
@@ -43,11 +32,12 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 * when the diodes were four times larger.
 .options method=gear
 
-* The gate and source of M1 are read behind the gate-resistance estimate and at the top of Ls. The peaks
-* follow the current's peak near 11 ns, and a 300 ns run at slow_cold gave the same peaks to 1 mV.
+* Every node voltage of each zap goes to hbm_<zap>.raw, where the post script reads every MOS oxide and
+* pad diode of the netlist as run. The peaks follow the current's peak near 11 ns, and a 300 ns run at
+* slow_cold gave the same peaks to 1 mV.
 .control
 set num_threads=1
-let worst_vgs = 0
+set filetype=binary
 foreach reference vdd vss_in vss_out
   foreach sign 1 -1
     alterparam tie_vdd = 1e9
@@ -57,25 +47,18 @@ foreach reference vdd vss_in vss_out
     alterparam polarity = $sign
     reset
     tran 0.1n 60n 0 0.1n
-    let vgs = abs(v(xlna.xamp.g) - v(xlna.xamp.s))
-    let vds = abs(v(xlna.xamp.d) - v(xlna.xamp.xcore.d1))
-    let vgs_peak = vecmax(vgs)
-    let vds_peak = vecmax(vds)
-    let vpad_peak = vecmax(abs(v(rfin) - v($reference)))
     if $sign > 0
       set zap = positive_$reference
     else
       set zap = negative_$reference
     end
-    echo "vgs_$zap = $&vgs_peak"
-    echo "vds2_$zap = $&vds_peak"
+    write hbm_{$zap}.raw
+    let vpad_peak = vecmax(abs(v(rfin) - v($reference)))
+    let grounds_peak = vecmax(abs(v(vdd) - v(vss_in)))
     echo "vpad_$zap = $&vpad_peak"
-    if vgs_peak > worst_vgs
-      let worst_vgs = vgs_peak
-    end
+    echo "vdd_vss_in_$zap = $&grounds_peak"
     destroy all
   end
 end
-echo "vgs_worst = $&worst_vgs"
 .endc
 .end

@@ -8,6 +8,7 @@ from impadine.heads import logical_lines
 
 SIZE = re.compile(r"(?i)\b(area|perim)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+PAIR_NETS = {"vss", "sub"}  # the ground pair joins the cell's two grounds, in both directions
 
 
 class ScaleError(Exception):
@@ -28,17 +29,23 @@ def scale_line(line, factor):
     return SIZE.sub(scaled, line)
 
 
-def scale(text, factor):
+def in_pair(line):
+    return {node.lower() for node in line.split()[1:3]} == PAIR_NETS
+
+
+def scale(text, factor, pair=False):
+    """The netlist with every kit diode scaled, or with pair set only those of the ground pair."""
     if not factor > 0:
         raise ScaleError(f"the factor is {factor}, not positive")
     lines, count = [], 0
     for line in logical_lines(text):
-        if is_diode(line):
+        if is_diode(line) and (not pair or in_pair(line)):
             line = scale_line(line, factor)
             count += 1
         lines.append(line)
     if not count:
-        raise ScaleError("the netlist holds no kit diode")
+        raise ScaleError("the netlist holds no kit diode between vss and sub" if pair else
+                         "the netlist holds no kit diode")
     return "\n".join(lines) + "\n"
 
 
@@ -48,16 +55,18 @@ def main(arguments=None):
     parser.add_argument("netlist")
     parser.add_argument("factor", type=float)
     parser.add_argument("output")
+    parser.add_argument("--pair", action="store_true", help="scale only the diodes between vss and sub")
     options = parser.parse_args(arguments)
     try:
         source = Path(options.netlist)
         if not source.is_file():
             raise ScaleError(f"no netlist {source}")
-        text = scale(source.read_text(), options.factor)
+        text = scale(source.read_text(), options.factor, options.pair)
     except ScaleError as error:
         sys.exit(f"esdscale: {error}")
     Path(options.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.output).write_text(f"* {source.name} with its diodes scaled by {options.factor:g}, written by "
+    which = "ground pair" if options.pair else "diodes"
+    Path(options.output).write_text(f"* {source.name} with its {which} scaled by {options.factor:g}, written by "
                                     "impadine.esdscale\n" + text)
 
 

@@ -47,3 +47,42 @@ def test_a_diode_without_perimeter_fails():
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(SystemExit, match="no netlist"):
         esdscale.main([str(tmp_path / "none.spice"), "2", str(tmp_path / "out.spice")])
+
+
+# GROUND PAIR
+
+PAIR = NETLIST.replace("C_other pad vss 1f\n", """XD_gnd_out sub vss sky130_fd_pr__diode_pd2nw_05v5 area=12.6 perim=41.26 rs_int='12.6*(3.16*sw_rcn/116)'
+XD_gnd_in vss sub sky130_fd_pr__diode_pd2nw_05v5 area=12.6 perim=41.26 rs_int='12.6*(3.16*sw_rcn/116)'
+C_other pad vss 1f
+""")
+
+
+def test_the_pair_alone_scales():
+    text = esdscale.scale(PAIR, 8.0, pair=True)
+    assert text.count("area=100.8 perim=330.08 rs_int='12.6*(3.16*sw_rcn/116)'") == 2
+    assert "area=36 perim=163.6 " in text and "area=50.4\n+ perim=165.04" not in text
+    assert "XD_up pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=50.4 perim=165.04 " in text
+
+
+def test_the_pair_is_found_by_its_nets_in_an_extracted_netlist():
+    extracted = ".subckt lna_padcap pad vdd vss sub\n" \
+                "X0 vss pad sky130_fd_pr__diode_pw2nd_05v5 perim=40.9 area=9\n" \
+                "X2 vss sub sky130_fd_pr__diode_pd2nw_05v5 perim=41.26 area=12.6\n" \
+                "X6 sub vss sky130_fd_pr__diode_pd2nw_05v5 perim=41.26 area=12.6\n.ends\n"
+    text = esdscale.scale(extracted, 2.0, pair=True)
+    assert "X0 vss pad sky130_fd_pr__diode_pw2nd_05v5 perim=40.9 area=9\n" in text
+    assert text.count("perim=82.52 area=25.2") == 2
+
+
+def test_a_netlist_without_a_pair_fails():
+    with pytest.raises(esdscale.ScaleError, match="between vss and sub"):
+        esdscale.scale(NETLIST, 2.0, pair=True)
+
+
+def test_the_command_line_scales_the_pair(tmp_path):
+    source = tmp_path / "lna_padcap.spice"
+    source.write_text(PAIR)
+    esdscale.main(["--pair", str(source), "16", str(tmp_path / "out.spice")])
+    text = (tmp_path / "out.spice").read_text()
+    assert text.startswith("* lna_padcap.spice with its ground pair scaled by 16")
+    assert text.count("area=201.6 perim=660.16") == 2 and "area=36 perim=163.6 " in text
