@@ -33,8 +33,9 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 .options method=gear
 
 * Every node voltage of each zap goes to hbm_<zap>.raw, where the post script reads every MOS oxide and
-* pad diode of the netlist as run. The peaks follow the current's peak near 11 ns, and a 300 ns run at
-* slow_cold gave the same peaks to 1 mV.
+* pad diode of the netlist as run. Each zap runs 300 ns, because M1's gate to d1 peaked only at 94 ns in
+* the negative zap against vdd at slow_cold (10.57 V, 10.54 V at 60 ns). 600 ns gave the same figures at
+* every corner.
 .control
 set num_threads=1
 set filetype=binary
@@ -46,7 +47,7 @@ foreach reference vdd vss_in vss_out
     alterparam tie_$reference = 1e-3
     alterparam polarity = $sign
     reset
-    tran 0.1n 60n 0 0.1n
+    tran 0.1n 300n 0 0.1n
     if $sign > 0
       set zap = positive_$reference
     else

@@ -10,12 +10,13 @@ import numpy as np
 
 DECK = "run.sp"
 RECORD = "hbm_oxides.csv"
+WAVEFORMS = "hbm_waveforms.npz"
 RAW = re.compile(r"hbm_(\w+)\.raw")
 DUT = "xlna"
 PAD_CELL = "lna_padcap"
 GROUND = {"0", "gnd"}
 
-MOS = re.compile(r"(?i)sky130_fd_pr__(special_)?[np]fet_\w+")
+MOS = re.compile(r"(?i)sky130_fd_pr__(special_|esd_)?[np]fet_\w+")
 DIODE = re.compile(r"(?i)sky130_fd_pr__diode_\w+")
 KIT = re.compile(r"(?i)sky130_\w+")
 PAIRS = (("gate", "drain", 1, 0), ("gate", "source", 1, 2), ("gate", "body", 1, 3))
@@ -33,14 +34,18 @@ def uncommented(line):
 
 
 def read_lines(path, kit_root, kit_files, seen=()):
-    """Logical lines of a netlist with the project's includes inlined; kit includes go to kit_files."""
+    """Logical lines of a netlist with the project's includes inlined; kit includes go to kit_files.
+
+    The deck's first line is its title, so it is skipped.
+    """
     path = Path(path)
     if not path.is_file():
         raise HbmError(f"no netlist {path}")
     if path.resolve() in seen:
         raise HbmError(f"{path} includes itself")
     lines, control = [], False
-    for raw in path.read_text(errors="replace").splitlines():
+    text = path.read_text(errors="replace").splitlines()
+    for raw in text[0 if seen else 1:]:
         if raw.startswith("+"):
             if lines:
                 lines[-1] += " " + uncommented(raw[1:]).strip()
@@ -399,11 +404,19 @@ def run(folder, kit_root):
     if not zaps:
         raise HbmError(f"no hbm_<zap>.raw in {folder}")
 
-    results = {}
+    results, kept = {}, {}
+    nets = {node for _, nodes, _ in mos + diodes for node in nodes if node not in GROUND}
     for zap in zaps:
         source = f"hbm_{zap}.raw"
         vectors = read_raw(folder / source)
         results[zap] = oxides(vectors, mos, source), reverse(vectors, diodes, cards, source)
+        kept |= {f"{zap}/{name}": vectors[name] for name in ["time"] + [f"v({net})" for net in sorted(nets)]}
+
+    # Each raw file holds every inner node of every MOS card (tens of megabytes a zap), so only the nets
+    # read here are kept, and the raw files go once every zap has been read.
+    np.savez_compressed(folder / WAVEFORMS, **kept)
+    for zap in zaps:
+        (folder / f"hbm_{zap}.raw").unlink()
     return results, len(mos), cards
 
 

@@ -61,6 +61,22 @@ def test_the_record_lists_every_pair(folder, capsys):
     assert "positive_vdd,8,xlna.xcore.xm1,sky130_fd_pr__nfet_01v8,gate to source,pad,vss" in rows
 
 
+def test_the_nets_read_are_kept_and_the_raw_files_go(folder, capsys):
+    figures(folder, capsys)
+    assert not list(folder.glob("*.raw"))
+    with np.load(folder / hbm.WAVEFORMS) as kept:
+        assert sorted(kept.files) == sorted(f"positive_vdd/{name}" for name in [
+            "time", "v(pad)", "v(vdd)", "v(vss)", "v(xlna.xcore.mid)", "v(xlna.xcore.bias)"])
+        assert list(kept["positive_vdd/v(xlna.xcore.bias)"]) == [0.0, 0.2, -9.0]
+
+
+def test_a_failed_read_keeps_the_raw_files(folder):
+    replace(folder / ZAP, "\t-9.000000000000000e+00", "\tnan")
+    with pytest.raises(SystemExit):
+        hbm.main([str(folder)])
+    assert (folder / ZAP).is_file() and not (folder / hbm.WAVEFORMS).exists()
+
+
 def test_the_breakdown_follows_the_corner_parameter(folder):
     kit_files = []
     lines = hbm.read_lines(folder / "run.sp", (folder / "kit").resolve(), kit_files)
@@ -70,6 +86,12 @@ def test_the_breakdown_follows_the_corner_parameter(folder):
     lines = hbm.read_lines(folder / "run.sp", (folder / "kit").resolve(), [])
     parameters, subcircuits = hbm.read_kit(lines, kit_files)
     assert hbm.breakdown("sky130_fd_pr__diode_pd2nw_05v5", parameters, subcircuits) == pytest.approx(12.5)
+
+
+def test_the_title_line_is_not_read_as_an_instance(folder, capsys):
+    replace(folder / "run.sp", "* HBM post-script case", "Xm1 title of the deck")
+    values, _ = figures(folder, capsys)
+    assert values["vgs_positive_vdd"] == pytest.approx(10.0, rel=1e-4)
 
 
 # WORST OF SEVERAL
