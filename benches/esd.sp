@@ -33,7 +33,7 @@ xlna rfin rfout iref en vdd vss_in vss_out lna
 .options method=gear
 
 * Every node voltage of each zap goes to hbm_<zap>.raw, where the post script reads every MOS oxide and
-* pad diode of the netlist as run. Each zap runs 300 ns, because M1's gate to d1 peaked only at 94 ns in
+* pad diode of the netlist as run. Each zap runs 300 ns, because M1's gate to drain peaked only at 94 ns in
 * the negative zap against vdd at slow_cold (10.57 V, 10.54 V at 60 ns). 600 ns gave the same figures at
 * every corner.
 .control
