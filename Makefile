@@ -138,10 +138,9 @@ esd-size: netlists extract
 	  --title "Written by make esd-size from signoff sim records/pad_network.toml esd sp noise --corner tt, every diode of lna_padcap's schematic scaled by the factor in the first column." \
 	  $(foreach scale,$(ESD_SCALES),--values "diodes x$(scale)" build/signoff/esd_size_$(scale)/spec/values.csv) > records/esd_size.md
 
-# The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu at fast_cold with both
-# ground returns at 0.75 nH.
-PAIR_SCALES := 1 2 4 8 16
-PAIR_RETURNS := l_ground=0.75n
+# The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu over the sp bench's grid
+# of ground returns at fast_cold.
+PAIR_SCALES := 1 2 4 6 8 16
 PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown
 PAIR_GROUND_ROWS := esd_vdd_vss_in_positive_vdd,esd_vdd_vss_in_negative_vdd,esd_vdd_vss_in_positive_vss_in,esd_vdd_vss_in_negative_vss_in,esd_vdd_vss_in_positive_vss_out,esd_vdd_vss_in_negative_vss_out
 
@@ -153,7 +152,7 @@ pair-size: netlists extract
 	  signoff sim -D padcap=build/records/pair_size/lna_padcap_$$scale.spice records/pad_network.toml esd \
 	    --corner tt --samples 0 --out build/signoff/pair_size_$$scale || [ $$? = 1 ]; \
 	  signoff sim -D padcap=build/records/pair_size/lna_padcap_$$scale.spice records/pad_network.toml sp \
-	    --corner fast_cold --samples 0 --at $(PAIR_RETURNS) --out build/signoff/pair_size_mu_$$scale || [ $$? = 1 ]; \
+	    --corner fast_cold --samples 0 --out build/signoff/pair_size_mu_$$scale || [ $$? = 1 ]; \
 	done
 	python3 -m impadine.records records/pad_network.toml $(PAIR_ROWS) \
 	  --title "Written by make pair-size from signoff sim records/pad_network.toml esd --corner tt, the ground pair of lna_padcap's schematic scaled by the factor in the first column." \
@@ -163,8 +162,8 @@ pair-size: netlists extract
 	  --title "Peak voltage from vdd to vss_in in the same runs." \
 	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_$(scale)/spec/values.csv) >> records/pair_size.md
 	echo >> records/pair_size.md
-	python3 -m impadine.records records/pad_network.toml mu_floor \
-	  --title "Written by make pair-size from signoff sim records/pad_network.toml sp --corner fast_cold --at $(PAIR_RETURNS)." \
+	python3 -m impadine.records records/pad_network.toml mu_grid,mu_floor \
+	  --title "Written by make pair-size from signoff sim records/pad_network.toml sp --corner fast_cold." \
 	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_mu_$(scale)/spec/values.csv) >> records/pair_size.md
 
 # The down diode's anode in the p-substrate on vss_out, against the built one in the vss_in p-well.
