@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off esd-size pair-size down-diode-ground datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off esd-size pair-size well-resistance down-diode-ground datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -112,10 +112,10 @@ GROUND_RETURNS_RUNS := build/signoff/ground_returns.sim.sp
 
 ground-returns: netlists extract
 	rm -f $(GROUND_RETURNS_RUNS)/spec/values.csv
-	signoff sim records/ground_returns.toml sp --corner fast_cold --samples 0 -j 3 \
-	  --at l_ground_in=$(GROUND_RETURNS) --at l_ground_out=$(GROUND_RETURNS) --at 'k_ground={k_ground_limit}' || [ $$? = 1 ]
+	signoff sim records/ground_returns.toml sp --corner fast_cold --samples 0 -j 4 \
+	  --at l_ground_in=$(GROUND_RETURNS) --at l_ground_out=$(GROUND_RETURNS) --at 'k_ground=0,{k_ground_limit}' || [ $$? = 1 ]
 	python3 -m impadine.records records/ground_returns.toml mu,f_mu,mu_30g,f_mu_30g \
-	  --title "Written by make ground-returns from signoff sim records/ground_returns.toml sp --corner fast_cold over the square of ground returns, k_ground at k_ground_limit of benches/sp.sp." \
+	  --title "Written by make ground-returns from signoff sim records/ground_returns.toml sp --corner fast_cold over the square of ground returns, k_ground at 0 and at k_ground_limit of benches/sp.sp." \
 	  --values - $(GROUND_RETURNS_RUNS)/spec/values.csv > records/ground_returns.md
 	awk -F, '$$1 == "mu_30g" && (low == "" || $$3 < low) { low = $$3; where = $$2 } $$1 == "f_mu_30g" { frequency[$$2] = $$3 } \
 	  END { printf "\nThe lowest mu to 30 GHz is %.4g at %.3g GHz, at %s.\n", low, frequency[where], where }' \
@@ -140,7 +140,7 @@ esd-size: netlists extract
 
 # The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu over the sp bench's grid
 # of ground returns at fast_cold.
-PAIR_SCALES := 1 2 4 6 8 16
+PAIR_SCALES := 0.25 0.5 1 1.5 2 4
 PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown
 PAIR_GROUND_ROWS := esd_vdd_vss_in_positive_vdd,esd_vdd_vss_in_negative_vdd,esd_vdd_vss_in_positive_vss_in,esd_vdd_vss_in_negative_vss_in,esd_vdd_vss_in_positive_vss_out,esd_vdd_vss_in_negative_vss_out
 
@@ -165,6 +165,26 @@ pair-size: netlists extract
 	python3 -m impadine.records records/pad_network.toml mu_grid,mu_floor \
 	  --title "Written by make pair-size from signoff sim records/pad_network.toml sp --corner fast_cold." \
 	  $(foreach scale,$(PAIR_SCALES),--values "pair x$(scale)" build/signoff/pair_size_mu_$(scale)/spec/values.csv) >> records/pair_size.md
+
+# The well between each stripe and its taps at its low-injection sheet, added to each diode's series
+# resistance, against the diodes as built, every zap at every corner. The pad stripes keep 1.0 um from their
+# taps and the pair's 0.5 um, with taps on both sides of every 20 um stripe. D_down2 sits in the substrate,
+# whose resistance the kit does not give as a sheet, so it stays as built.
+WELL_SERIES := --series 'XD_down=sw_pw_rs*0.025/3' --series 'XD_up=sw_rnw*0.025/4' \
+  --series 'XD_gnd_out=sw_rnw*0.0125/4' --series 'XD_gnd_in=sw_rnw*0.0125/4'
+
+well-resistance: netlists extract
+	@mkdir -p build/records/well
+	python3 -m impadine.esdscale build/netlist/subckt/lna_padcap.spice 1 build/records/well/lna_padcap_well.spice $(WELL_SERIES)
+	@set -e; for case in built well; do \
+	  padcap=build/netlist/subckt/lna_padcap.spice; [ $$case = built ] || padcap=build/records/well/lna_padcap_well.spice; \
+	  rm -rf build/signoff/well_$$case; \
+	  signoff sim -D padcap=$$padcap records/pad_network.toml esd --samples 0 --out build/signoff/well_$$case || [ $$? = 1 ]; \
+	done
+	python3 -m impadine.records records/pad_network.toml $(PAIR_ROWS) \
+	  --title "Written by make well-resistance from signoff sim records/pad_network.toml esd, lna_padcap's schematic as built and with the low-injection resistance of the well between each stripe and its taps added to its diodes." \
+	  --values "as built" build/signoff/well_built/spec/values.csv \
+	  --values "with the wells" build/signoff/well_well/spec/values.csv > records/well_resistance.md
 
 # The down diode's anode in the p-substrate on vss_out, against the built one in the vss_in p-well.
 down-diode-ground: netlists extract

@@ -86,3 +86,20 @@ def test_the_command_line_scales_the_pair(tmp_path):
     text = (tmp_path / "out.spice").read_text()
     assert text.startswith("* lna_padcap.spice with its ground pair scaled by 16")
     assert text.count("area=201.6 perim=660.16") == 2 and "area=36 perim=163.6 " in text
+
+
+def test_series_resistance_is_added_per_area():
+    text = esdscale.add_series(NETLIST, {"xd_down": "24", "xd_up": "sw_rnw*0.00625"})
+    assert "rs_int='36*(sw_rcn/232 + 3.16*sw_rcn/870) + 36*(24)'" in text
+    assert "rs_int='50.4*(3.16*sw_rcn/464) + 50.4*(sw_rnw*0.00625)'" in text
+
+
+def test_series_on_a_missing_diode_fails():
+    with pytest.raises(esdscale.ScaleError, match="no kit diode named xd_gnd"):
+        esdscale.add_series(NETLIST, {"xd_gnd": "10"})
+
+
+@pytest.mark.parametrize("entry", ["xd_down", "=10", "xd_down="])
+def test_a_garbled_series_entry_fails(entry):
+    with pytest.raises(esdscale.ScaleError, match="NAME=OHMS"):
+        esdscale.parse_series([entry])
