@@ -140,7 +140,7 @@ esd-size: netlists extract
 
 # The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu over the sp bench's grid
 # of ground returns at fast_cold.
-PAIR_SCALES := 0.25 0.5 1 1.5 2 4
+PAIR_SCALES := 1 2 4 6 8 16
 PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown
 PAIR_GROUND_ROWS := esd_vdd_vss_in_positive_vdd,esd_vdd_vss_in_negative_vdd,esd_vdd_vss_in_positive_vss_in,esd_vdd_vss_in_negative_vss_in,esd_vdd_vss_in_positive_vss_out,esd_vdd_vss_in_negative_vss_out
 
@@ -168,10 +168,9 @@ pair-size: netlists extract
 
 # The well between each stripe and its taps at its low-injection sheet, added to each diode's series
 # resistance, against the diodes as built, every zap at every corner. The pad stripes keep 1.0 um from their
-# taps and the pair's 0.5 um, with taps on both sides of every 20 um stripe. D_down2 sits in the substrate,
-# whose resistance the kit does not give as a sheet, so it stays as built.
-WELL_SERIES := --series 'XD_down=sw_pw_rs*0.025/3' --series 'XD_up=sw_rnw*0.025/4' \
-  --series 'XD_gnd_out=sw_rnw*0.0125/4' --series 'XD_gnd_in=sw_rnw*0.0125/4'
+# taps and the pair's 0.5 um, with taps on both sides of every 20 um stripe.
+WELL_SERIES := --series 'XD_down=sw_pw_rs*0.025/4' --series 'XD_up=sw_rnw*0.025/4' \
+  --series 'XD_gnd_out=sw_rnw*0.0125' --series 'XD_gnd_in=sw_rnw*0.0125'
 
 well-resistance: netlists extract
 	@mkdir -p build/records/well

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second review of
 the plan and the requirements added cases R2.1 to R2.3, and a review of the landed schematic before the
 layouts added R3.1 to R3.6, and a review of the plan beyond the specification (ESD at the RF pads, the
-drawn leaves and the bypass gain step) added B1 to B5. Later findings from our own simulations are kept here
+drawn leaves and the bypass gain step) added B1 to B5. A review of the built input network added R4.1 to R4.6,
+and a review of the plan for the grounds, the oxides and the package added P1 to P5. Later findings from our own simulations are kept here
 too, because they changed the architecture (S1 to S4). Every finding has a test or a run, named below, except
 B1, B4 and B5, which concern the bypass gain step, not built yet.
 
@@ -230,3 +231,73 @@ Findings
      - Planned: the pad is held near vdd/2 in bypass by a high-value divider behind R_bias, and the amplifier is
        turned off at M2's gate.
      - Not built yet. Rows bypass_iip3 and bypass_idd will cover it.
+   * - R4.1
+     - The HBM rows read M1's gate to source alone. The negative zaps against ``vdd`` and ``vss_out`` put
+       9.5 to 13.0 V from M1's gate to d1 and up to 9.1 V across M2's oxide while the rows read under 3.7 V.
+     - high
+     - Each zap's figure is the largest peak from any MOS gate to its drain, source or body in any cell, with
+       the devices read from the netlists as simulated (``impadine/hbm.py``). A second down diode, D_down2
+       from the pad to ``vss_out`` in the substrate, carries the negative zaps against ``vss_out`` and
+       ``vdd`` without the ground pair.
+     - The six ``esd_*`` rows at every corner in ``signoff run signoff/impadine.toml``, and
+       ``tests/test_hbm.py``. The two positive zaps against the grounds stay listed misses.
+   * - R4.2
+     - The ground pair, one stripe a diode, carries three of the six zaps and drops 8.8 V at 1.33 A. At
+       D_up's size it fixes the negative zaps but takes mu at fast_cold with 0.75 nH returns to 0.985.
+     - high
+     - R_c2 under the tap's C2 damps the ground resonance, D_down2 takes the negative zaps off the pair, and
+       the pair has four stripes a diode, which holds ``vdd`` to ``vss_in`` in the negative zap against
+       ``vdd``.
+     - ``make pair-size`` (``records/pair_size.md``), the ``esd`` rows and ``mu_grid`` at every corner.
+   * - R4.3
+     - Both returns were set by one parameter. With ``vss_in`` at 0.75 nH and ``vss_out`` at 0.2 nH mu fell
+       to 0.990 at fast_cold.
+     - high
+     - ``l_ground_in`` and ``l_ground_out`` in the board network, and R_c2 in the output tap.
+     - Rows ``mu_ground_075``, ``mu_ground_in_075``, ``mu_ground_out_075`` and ``mu_grid`` at every corner,
+       and ``make ground-returns`` (``records/ground_returns.md``) over the square in 0.1 nH steps.
+   * - R4.4
+     - The mu rows found their minima at the sweep's 10 GHz end.
+     - medium
+     - The sp bench sweeps to 30 GHz and prints ``mu_min_30g``. The specification's row keeps its window.
+     - Row ``mu_30g_ground_075`` at every corner, and ``mu_grid``, which reads to 30 GHz.
+   * - R4.5
+     - The HBM bench's clamp was a made-up element, while the kit ships its own 1.8 V clamp.
+     - medium
+     - The bench places the kit's ``sky130_fd_io__top_lvclamp`` from vdd to ``vss_out``, copied with the
+       junction areas of its fingers (``benches/lvclamp.spice``).
+     - The ``esd`` rows. The datasheet states the clamp as what the IP assumes of the ring.
+   * - R4.6
+     - The pad reaches the diodes' card breakdown voltages, the notes' reason for leaving out the well between
+       stripe and tap did not match the drawing, and the pair's resistance was quoted as 5.5 ohm.
+     - low
+     - Each zap prints the largest reverse voltage on a pad diode over its card's breakdown voltage. The notes
+       give the drawn wells, and the datasheet gives resistances from the schematic's expressions.
+     - Row ``esd_diode_breakdown`` at every corner, a listed miss in the positive zap against ``vss_in``.
+       ``make well-resistance`` (``records/well_resistance.md``).
+   * - P1
+     - A coupling of 0.3 between the two ground bond wires took mu to 0.990 near 4 GHz at fast_cold.
+     - high
+     - ``k_ground`` in the board network. The datasheet allows up to 0.3.
+     - The sp bench's grid and the square's rows at k of 0 and 0.3.
+   * - P2
+     - The merged cascode alone lowered mu at fast_cold with 0.75 nH returns from 1.072 to 0.993, and raised the
+       positive zap against ``vss_in``.
+     - high
+     - Every record of this step is taken on the merged stack, and R_c2 restores the margin.
+     - The mu rows, ``make pair-size`` and ``make ground-returns`` on the drawn merged core.
+   * - P3
+     - The oxide list left out the bias, whose output pmos reads 10.1 V in the negative zap against ``vdd``.
+     - high
+     - Every MOS of every cell is read, and ``vdd`` to ``vss_in`` is printed for each zap.
+     - The ``esd`` rows, whose worst device the bench names.
+   * - P4
+     - Two zaps rest on D_up and the clamp, which the pair can't change.
+     - high
+     - None found that the match can carry. The two rows stay listed misses with their figures and attempts.
+     - ``esd_positive_vss_in`` and ``esd_positive_vss_out`` in ``signoff/pending``.
+   * - P5
+     - A recorded worst point of the square goes stale.
+     - medium
+     - The sp bench takes the lowest mu over 50 board cases in every run.
+     - Row ``mu_grid``.
