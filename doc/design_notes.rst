@@ -209,6 +209,77 @@ package must hold each return at 0.75 nH or less. With 1 nH returns fast_cold st
 miss. Lg was then picked at 9.6 nH, where S11 is -12.1 dB at fast_cold and -12.4 dB at slow_hot (``sp --at
 lg_value=9.25n,9.5n,9.75n,10n``), and the noise figure at tt is 1.63 dB.
 
+Grounds, oxides and the package
+-------------------------------
+
+The runs in this section simulate ``lna_core``, ``lna_bias`` and ``lna_padcap`` as extracted unless they say
+otherwise. Trials marked scratch ran on edited copies of the netlists under ``build/``, outside the project.
+
+* M1 and M2 are now one stack a finger, with a shared d1 diffusion of 0.21 um that carries no contact, both
+  in M1's p-well on ``vss_in``. d1's extracted wiring fell from 165.7 fF (mostly the metal3 plate between
+  the two old rows) to 7.7 fF over its 120 nodes, and its junctions from 70.2 to 50.4 um^2. M1's gates are
+  contacted at one end only, so the gate-resistance estimate rose from 1.72 to 3.44 ohm at tt. The row's
+  deep n-well is longer, and ``vss_in`` to vdd rose from 57 to 97 fF. The first cut ran the s and d buses
+  over each other's columns (57 fF from d to s), and moving them to the outer halves of the row left 23 fF.
+* With M2 on ``vss_in`` and d1 small, mu fell to 1.046 at 10 GHz at slow_hot with the board's returns and
+  to 1.025 near 5.9 GHz at fast_cold with both returns at 0.75 nH (Lg 9.6 nH). With the returns apart and
+  coupled it fell further: 0.935 at fast_cold with ``vss_in`` at 0.75 nH, ``vss_out`` at 0.2 nH and k of 0.3.
+  Above 10 GHz both ports are nearly lossless (abs(S11) 0.996, abs(S22) 0.95 at 10 GHz), so mu sits close
+  to 1 there whatever the gain.
+* Scratch attempts that did not help: the core's d to s wiring removed (0.013 up at fast_cold) or its d to g
+  wiring (0.007 down), R_cas_damp raised by 130 or 330 ohm (fast_cold up, tt and the slow corners still 1.03
+  near 14 GHz), and another 144 fF on the d1 nodes (1.046 to 1.051 at slow_hot). On the ground side, on the
+  earlier core with M2's body moved to ``vss_in``, R_gnd from 9 to 300 ohm, a series R and C of 25 to 200 ohm
+  with 0.2 to 10 pF between the grounds, and 10 to 100 ohm in series with the pair all left the grid's worst
+  point at or below its 0.966, and every resistive path beside R_gnd made a new minimum near 2.1 GHz.
+* The tap's C2 carries the output current to ``vss_out``, and above the band its Q makes that current ring
+  the two ground leads. R_c2, a res_generic_po under C2, spoils that Q. Plain resistors of 3 and 5 ohm (scratch, nine
+  board cases at fast_cold) gave 1.020 and 1.077 at worst, with ``vss_in`` at 0.75 nH, ``vss_out`` at 0.1 nH
+  and k of 0.3. The kit resistor at 60 um width (5.5 ohm with its heads) gave 1.044 there, 30 um 1.155, and
+  40 um (8.3 ohm), which we took, gives 1.099. R_c2 costs 0.6 dB of S21 and 0.01 dB of noise figure at tt.
+* The grid takes k of 0 and of the limit, because mu does not fall steadily with k: at fast_cold with both
+  returns at 0.75 nH it read 0.992 at k of 0, 1.031 at 0.1, 0.996 at 0.2 and 0.958 at 0.3 before R_c2.
+* Lg was picked on the merged core. The design mode's Lg-only picks were 9.20 nH at tt, 8.71 at slow_hot,
+  8.91 at slow_cold and 9.88 at fast_cold (``python3 -m impadine.noiseparams --design`` on each corner's
+  ``noiseparams`` run). The sp bench at 9.0, 9.2, 9.4 and 9.6 nH gave a worst S11 over the corners of -11.8,
+  -12.7, -13.4 and -12.7 dB (``sp --at lg_value=9n,9.2n,9.4n``), so Lg is 9.4 nH, with the noise figure at
+  1.570 dB at tt.
+
+Negative zaps and the ground pair
+---------------------------------
+
+With every oxide read and the kit's clamp, the negative zaps against vdd and ``vss_out`` fail on the bias's
+output pmos, whose gate follows vdd while its drain follows ``vss_in``, and on M1's gate against d1. Both
+zaps cross the ground pair. Three attempts:
+
+1. The pair alone scaled (``make pair-size``, ``records/pair_size.md``, schematic pad network). At tt eight
+   times the drawn size holds both zaps (4.88 and 3.06 V), and six times holds the one against ``vss_out``
+   but leaves 5.20 V against vdd. ``mu_grid`` at fast_cold is 1.06 at six times and 0.99 at eight, and a
+   scratch run at every corner gave 1.033 (six times) and 0.906 (eight times) at slow_cold.
+2. A second down diode, D_down2, from the pad to ``vss_out`` in the substrate, so that both zaps reach the pad
+   without the pair (scratch schematic netlists through ``records/pad_network.toml``). With 36 um^2 and the
+   pair as built the zap against vdd still read 5.63 V at slow_hot, on the bias pmos. With D_down at 27 um^2,
+   D_down2 at 36 um^2 and the pair at four stripes every negative zap held (4.75, 4.05 and 1.90 V at worst),
+   ``mu_grid`` was 1.099, S11 -12.6 dB and the noise figure 1.537 dB at tt.
+3. That network drawn (a scratch branch). Its pad held 167 fF in place of 122 fF, and its two grounds 209 fF
+   of junctions and wiring in place of 66 fF, mostly the larger pair islands. The negative zaps matched the
+   schematic, but ``mu_grid`` fell to 0.933 at slow_cold, S11 rose to -9.3 dB at slow_hot and the noise figure
+   to 1.634 dB at tt. R_c2 at 25 um and Lg of 8.8 or 9.1 nH gave 0.939 and -10.2 dB. We kept the built
+   network, and the two rows stand in ``signoff/pending``.
+
+The positive zaps against the grounds cross the up diode and the clamp, which drops 2.87 V at 1.33 A at tt
+(the made-up clamp of the first bench dropped 3.42 V). Against ``vss_out`` that gives 5.94 to 7.35 V, and
+against ``vss_in``, which crosses the pair too, 8.63 to 12.06 V, and still 7.47 V with the pair at sixteen
+times. The same zap puts D_down beyond its card's breakdown voltage (1.15 times at the slow corners). The
+three attempts of the earlier section stand for these rows.
+
+The pad's stripes keep 1.0 um from their taps and the pair's 0.5 um, with taps on both sides of every 20 um
+stripe. At the low-injection sheets of the kit's cards (3816 ohm/sq for the p-well, 1700 for the n-well)
+those wells add 24 ohm to D_down, 11 ohm to D_up and 21 ohm to each diode of the pair. With them every zap
+reads 12 to 29 V (``make well-resistance``, ``records/well_resistance.md``). The rows take the wells as
+flooded by the zap's carriers and leave them out, which is the one assumption that all the ESD figures rest
+on.
+
 Supply decoupling
 -----------------
 

@@ -1,15 +1,15 @@
 # Impadine
 
-Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a quarter to a third of the bare core's while the input stays matched. The RF input carries an n+ to p-well diode to `vss_in` and a p+ to n-well diode to vdd, and a diode pair joins the two grounds. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap.
+Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a quarter to a third of the bare core's while the input stays matched. M1 and M2 are drawn as one stack a finger, both in M1's own p-well on `vss_in`. The RF input carries an n+ to p-well diode to `vss_in` and a p+ to n-well diode to vdd, and a diode pair joins the two grounds. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap, whose shunt arm carries a small resistor that keeps the amplifier stable over the package's ground returns.
 
 ```
         board                 |                              chip
                               |
  source --||--- Lg ---------- rfin --+-- Rg,est -- M1 gate               vdd --+-- Ld --+
- 50 ohm   22 pF  9.6 nH Q 30  |      |                                          |        |
+ 50 ohm   22 pF  9.4 nH Q 30  |      |                                          |        |
                               |  lna_padcap               lna_core      decoupling     d +-- C1 --+-- rfout --> band filter
                               |  ESD diodes, ground pair  M1 source                                |      50 ohm
-                              |  pad estimate (SPICE)        |                      lna_outmatch C2 || pad, 430 ohm
+                              |  pad estimate (SPICE)        |                lna_outmatch C2 + R_c2 || pad, 430 ohm
  iref 100 uA, en ------------>+-- lna_bias -- R_bias --> rfin     Ls -- vss_in -- R_gnd -- vss_out
 ```
 
@@ -17,18 +17,18 @@ Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 t
 
 | Cell | Kind | Contents | Ports |
 |---|---|---|---|
-| `lna_core` | xschem, drawn | M1 and M2, nfet_01v8, 120 fingers of 2 um at L = 0.15 um. M1 in its own p-well over deep n-well on `vss_in`. M2's gate fed from vdd through 20 kohm and bypassed to `vss_in` by 3.4 pF behind 170 ohm. Supply decoupling of 6.8 pF plus 41 pF behind 8.2 ohm. R_gnd of 100 ohm across the two grounds | `g s d vdd vss_in vss_out` |
+| `lna_core` | xschem, drawn | M1 and M2, nfet_01v8, 120 stacks of 2 um at L = 0.15 um, each stack a source, M1's gate, an uncontacted d1 diffusion, M2's gate and a drain. Both in M1's p-well over deep n-well on `vss_in`. M2's gate fed from vdd through 20 kohm and bypassed to `vss_in` by 3.4 pF behind 170 ohm. Supply decoupling of 6.8 pF plus 41 pF behind 8.2 ohm. R_gnd of 100 ohm across the two grounds | `g s d vdd vss_in vss_out` |
 | `lna_bias` | xschem, drawn | nmos 1:1 and low-threshold pmos 1:4 pre-mirror on iref (L = 1 um), replica of 13 of M1's fingers at 400 uA, enable switches and inverter, 0.8 pF filter, R_bias (res_high_po, 0.35 by 160 um) to the pad. Every nmos sits in one p-well over deep n-well on `vss`, and only `sub` taps the substrate | `iref en vg vdd vss sub` |
 | `lna_padcap` | xschem, drawn | D_down, n+ to p-well (4 stripes of 0.45 by 20 um, 36 um^2) from `vss` to `pad` in a p-well over deep n-well; D_up, p+ to n-well (4 stripes of 0.63 by 20 um, 50.4 um^2) from `pad` to vdd; the ground pair, two p+ to n-well diodes of one 0.63 by 20 um stripe each, between `vss` and `sub` in both directions. Only `sub` taps the substrate | `pad vdd vss sub` |
-| `lna_outmatch` | xschem | C1 of 1.17 pF in series, C2 of 1.70 pF to ground, 430 ohm leak to ground | `d out vss` |
+| `lna_outmatch` | xschem | C1 of 1.17 pF in series, C2 of 1.70 pF to ground behind R_c2 (res_generic_po, 40 by 1 um, 8.3 ohm at tt), 430 ohm leak to ground | `d out vss` |
 | `lna_amp` | SPICE | gate-resistance estimate, `lna_core`, Ls of 1.3 nH and Ld of 5 nH (Q of 8 at 2.14 GHz), `lna_outmatch`, the output pad estimate of 75 fF | `pad rfout vdd vss_in vss_out` |
 | `lna` | SPICE | `lna_padcap`, the input pad estimate (75 fF, and 180 fF from its shield to the substrate, both scaled by `pad_scale`), `lna_bias` and `lna_amp` at the pad, with the substrate ports of the pad network and the bias on `vss_out` | `rfin rfout iref en vdd vss_in vss_out` |
 
-The top levels are in `spice/lna.spice` and the board network of every bench (DC block, Lg, 1 nH and 0.5 ohm supply lead, 0.5 nH and 0.1 ohm on each ground return) in `spice/board.spice`. The bench sources iref into the `iref` pin from the board supply. With `en` low the core and the mirror are off, and iref still flows into its diode.
+The top levels are in `spice/lna.spice` and the board network of every bench (DC block, Lg, 1 nH and 0.5 ohm supply lead, 0.5 nH and 0.1 ohm on each ground return) in `spice/board.spice`. The two returns have their own inductances, `l_ground_in` and `l_ground_out`, and a coupling `k_ground` between them, 0 by default. The bench sources iref into the `iref` pin from the board supply. With `en` low the core and the mirror are off, and iref still flows into its diode.
 
 The three res_generic_po of the core carry the heads that the kit's Magic generator draws (one contact row and 1.9 um of poly at each end) in the card's `r` parameter, because the card models the body alone. A capacitance-only extraction keeps only w and l, so `make extract` writes the same `r` onto the extracted resistors (`impadine/heads.py`), and `tests/test_heads.py` checks the schematic's heads against the drawn ones.
 
-The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap` carries the contacts and diffusion of its drawn stripes in the card's `rs_int` (ohm um^2, from `sw_rcn`, so it follows the res corner): 1.55 ohm for D_down, 1.52 ohm for D_up and 5.5 ohm for each diode of the pair at tt, from the schematic's expressions. `make extract` writes the same `rs_int` onto every extracted stripe (`impadine/diodes.py`), and `tests/test_diodes.py` checks the contact counts against the drawn GDS. The p-well between a stripe and its taps is taken as flooded at HBM current, so its sheet resistance is left out, and so is the metal, about 0.1 ohm a diode. At the gate bias of tt the extracted cell holds 122 fF at the pad (81 fF of junctions and 41 fF of wiring), in place of the 31 fF MIM of the design without ESD (the noise-parameter script's design mode on the `noiseparams` run at tt of `signoff run signoff/impadine.toml`).
+The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap` carries the contacts and diffusion of its drawn stripes in the card's `rs_int` (ohm um^2, from `sw_rcn`, so it follows the res corner): 1.55 ohm for D_down, 1.52 ohm for D_up and 5.78 ohm for each diode of the pair at tt, from the schematic's expressions. `make extract` writes the same `rs_int` onto every extracted stripe (`impadine/diodes.py`), and `tests/test_diodes.py` checks the contact counts against the drawn GDS. The well between a stripe and its taps (1.0 um at the pad's stripes, 0.5 um in the pair) is taken as flooded at HBM current, so its sheet resistance is left out, and so is the metal, about 0.1 ohm a diode. At the low-injection sheets those wells would add 24 ohm to D_down, 11 ohm to D_up and 21 ohm to each diode of the pair, and every zap would read 12 to 29 V (`make well-resistance`). At the gate bias of tt the extracted cell holds 122 fF at the pad (81 fF of junctions and 41 fF of wiring), in place of the 31 fF MIM of the design without ESD (the noise-parameter script's design mode on the `noiseparams` run at tt of `signoff run signoff/impadine.toml`).
 
 ## Layout
 
@@ -36,15 +36,16 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 
 | Cell | Size | Area | Wiring capacitance | Run |
 |---|---|---|---|---|
-| `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | 3,395 fF | `signoff run signoff/lna_core.toml` |
+| `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | 3,415 fF | `signoff run signoff/lna_core.toml` |
 | `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | 286 fF | `signoff run signoff/lna_bias.toml` |
 | `lna_padcap` | 48.2 by 25.2 um | 1,213 um^2 | 222 fF | `signoff run signoff/lna_padcap.toml` |
 
-- M1 and M2 are arrays of the same 2 um finger at a 0.44 um pitch, with a dummy at each end and gates strapped at both ends. M1's p-well sits over deep n-well on `vss_in`, ringed by an n-well on vdd, and a `vss_out` ring is the only tap of the substrate.
+- M1 and M2 form one row of 120 merged stacks at a 0.8 um pitch, neighbours mirrored so that they share sources and drains, with a dummy at each end. d1 is 0.21 um of diffusion between the two gates with no contact. M1's gates are contacted below the row and strapped on metal1 to metal3, and M2's above it. The row's p-well sits over deep n-well on `vss_in`, ringed by an n-well on vdd, and a `vss_out` ring is the only tap of the substrate. The schematic draws the 120 stacks as instance arrays with a bus `d1[119:0]`, because Netgen does not reduce series stacks.
+- d1 carries 7.7 fF of extracted wiring over its 120 nodes and 50.4 um^2 of junction, against 165.7 fF and 70.2 um^2 in the two-row core before it (`make extract`).
 - The replica in `lna_bias` repeats M1's finger, pitch, orientation, dummies and well. The two cells have no common layout and are placed side by side at the level above. The offset that their distance brings is not simulated.
 - In `lna_padcap` every diode stripe and tap is contacted along its whole 20 um, with three contact columns in each tap. D_down sits in a `vss` p-well over deep n-well, D_up in the vdd n-well that rings it, and each diode of the ground pair in an n-well island of its own in the substrate, 4.6 um from the deep n-well. The pad's stripes keep 1 um from their taps, because the fringe of the pad's metal is capacitance at the pad.
-- The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network (`make extract`), beside the pad shield's 180 fF in the input pad estimate, and 57 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
-- The gate-resistance estimate takes 0.67 ohm for the drawn gate straps.
+- The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network (`make extract`), beside the pad shield's 180 fF in the input pad estimate, and 97 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
+- The gate-resistance estimate takes the poly of fingers contacted at one end, one contact a finger and 0.45 ohm for the drawn straps, 3.44 ohm at tt (1.72 ohm in the two-row core).
 
 ## Model
 
@@ -65,46 +66,51 @@ The cubic fit is refused when its worst misfit exceeds a tenth of the largest fi
 
 ## Results
 
-The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core`, `lna_bias` and `lna_padcap` are simulated as extracted from their layouts and `lna_outmatch` as its schematic. signoff's own table calls such a run "schematic", because one leaf is. The model rows come from the model bench of the same run, fitted at each corner to the extracted cells. Lg is 9.6 nH at every corner.
+The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core`, `lna_bias` and `lna_padcap` are simulated as extracted from their layouts and `lna_outmatch` as its schematic. signoff's own table calls such a run "schematic", because one leaf is. The model rows come from the model bench of the same run, fitted at each corner to the extracted cells. Lg is 9.4 nH at every corner. The previous figures, in brackets, are those of the two-row core with its M2 on `vss_out`, the made-up ring clamp and Lg of 9.6 nH.
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | extracted | 14.09 dB | 12.67 dB | 13.43 dB | 15.31 dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 13.94 dB | 12.54 dB | 13.27 dB | 15.16 dB |
-| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | extracted | 1.63 dB | 2.29 dB | 1.44 dB | 1.07 dB |
-| S11, highest in band | -7 dB max | extracted | -14.1 dB | -12.4 dB | -14.0 dB | -12.1 dB |
-| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 mA | | | |
-| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.097 | 1.082 | 1.083 | 1.103 |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 14.14 dB | 12.81 dB | 13.57 dB | 15.42 dB |
-| IIP3 from the model | -12 dBm min | model | -2.48 dBm | -2.63 dBm | -3.47 dBm | -2.82 dBm |
-| Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.058 dB | 0.053 dB | 0.055 dB | 0.076 dB |
-| Input P1dB from the model | stretch -20 dBm at tt | model | -12.21 dBm | | | |
+| S21, lowest in band | 9 dB min | extracted | 12.94 (14.09) dB | 11.38 (12.67) dB | 12.12 (13.43) dB | 14.29 (15.31) dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.81 (13.94) dB | 11.25 (12.54) dB | 11.95 (13.27) dB | 14.16 (15.16) dB |
+| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | extracted | 1.57 (1.63) dB | 2.22 (2.29) dB | 1.40 (1.44) dB | 1.02 (1.07) dB |
+| S11, highest in band | -7 dB max | extracted | -15.4 (-14.1) dB | -13.4 (-12.4) dB | -15.1 (-14.0) dB | -13.5 (-12.1) dB |
+| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 (4.14) mA | | | |
+| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% (3.1%) | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.234 (1.097) | 1.223 (1.082) | 1.230 (1.083) | 1.235 (1.103) |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 (14.14) dB | 11.52 (12.81) dB | 12.25 (13.57) dB | 14.39 (15.42) dB |
+| IIP3 from the model | -12 dBm min | model | -0.27 (-2.48) dBm | -0.53 (-2.63) dBm | -1.22 (-3.47) dBm | -0.88 (-2.82) dBm |
+| Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.126 (0.058) dB | 0.168 (0.053) dB | 0.157 (0.055) dB | 0.096 (0.076) dB |
+| Input P1dB from the model | stretch -20 dBm at tt | model | -9.83 (-12.21) dBm | | | |
 
-mu is lowest near 3.9 to 4.4 GHz at every corner. The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`), and S11 with the drawn bias (`signoff/lna_bias.toml`) and with the drawn pad network (`signoff/lna_padcap.toml`), each with the other drawn cells as their extracted netlists. All three end `SIGNOFF PASS`.
+The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`), and S11 with the drawn bias (`signoff/lna_bias.toml`) and with the drawn pad network (`signoff/lna_padcap.toml`), each with the other drawn cells as their extracted netlists. All three end `SIGNOFF PASS`.
 
 The project's own rows, from the same run on the extracted cells:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Noise-bench formula on a 6 dB attenuator | 0.02 dB max | 1.5e-6 dB | every corner |
-| Share of R_bias in the noise figure | 0.05 dB max | 0.018 dB | slow_hot |
-| Predicted noise figure against the noise bench | 0.1 dB max | 0.078 dB | slow_hot |
-| mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.082 | slow_hot |
-| mu with both ground returns at 0.75 nH | 1.05 min | 1.062 | slow_hot |
-| Rn of the whole input over Rn of the bare core | 1 max | 0.34 | fast_cold |
-| Model's input P1dB against the transistors' sweep | 1 dB max | 0.42 dB | slow_cold |
-| Model's noise figure against the noise bench | 0.1 dB max | 0.078 dB | slow_hot |
-| M1's peak gate-to-source voltage, 2 kV HBM positive at `rfin` against vdd | 5.0 V max | 4.38 V | slow_cold |
-| The same, negative against vdd | 5.0 V max | 2.89 V | slow_cold |
-| The same, positive against `vss_in` | 5.0 V max | 10.41 V, missed | tt |
-| The same, negative against `vss_in` | 5.0 V max | 4.32 V | slow_cold |
-| The same, positive against `vss_out` | 5.0 V max | 7.81 V, missed | slow_cold |
-| The same, negative against `vss_out` | 5.0 V max | 3.62 V | slow_cold |
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Noise-bench formula on a 6 dB attenuator | 0.02 dB max | 1.5e-6 dB | 1.5e-6 dB | 1.5e-6 dB | 1.5e-6 dB |
+| Share of R_bias in the noise figure | 0.05 dB max | 0.017 dB | 0.018 dB | 0.014 dB | 0.016 dB |
+| Predicted noise figure against the noise bench | 0.1 dB max | 0.041 dB | 0.054 dB | 0.039 dB | 0.027 dB |
+| mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.234 | 1.223 | 1.230 | 1.235 |
+| mu, both ground returns at 0.75 nH, coupled by 0.3 | 1.05 min | 1.199 | 1.207 | 1.203 | 1.185 |
+| mu, `vss_in` return at 0.75 nH and `vss_out` at 0.1 nH, coupled by 0.3 | 1.05 min | 1.207 | 1.223 | 1.230 | 1.099 |
+| mu, `vss_in` return at 0.1 nH and `vss_out` at 0.75 nH, coupled by 0.3 | 1.05 min | 1.201 | 1.206 | 1.205 | 1.210 |
+| mu, lowest over the grid of 50 board cases, 10 MHz to 30 GHz | 1.05 min | 1.154 | 1.173 | 1.166 | 1.099 |
+| mu, 10 MHz to 30 GHz, both returns at 0.75 nH, coupled by 0.3, Ld and Ls lumped | 1.0 min | 1.153 | 1.172 | 1.165 | 1.132 |
+| Rn of the whole input over Rn of the bare core | 1 max | 0.25 | 0.22 | 0.25 | 0.30 |
+| Model's input P1dB against the transistors' sweep | 1 dB max | 0.20 dB | 1.22 dB, missed | 2.26 dB, missed | 0.09 dB |
+| Model's noise figure against the noise bench | 0.1 dB max | 0.041 dB | 0.054 dB | 0.039 dB | 0.027 dB |
+| Largest peak gate-oxide voltage, 2 kV HBM positive at `rfin` against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V |
+| The same, negative against vdd | 5.0 V max | 10.11 V, missed | 10.31 V, missed | 10.18 V, missed | 6.74 V, missed |
+| The same, positive against `vss_in` | 5.0 V max | 12.06 V, missed | 11.77 V, missed | 11.76 V, missed | 8.63 V, missed |
+| The same, negative against `vss_in` | 5.0 V max | 3.06 V | 4.22 V | 4.32 V | 1.90 V |
+| The same, positive against `vss_out` | 5.0 V max | 5.94 V, missed | 7.35 V, missed | 7.14 V, missed | 4.55 V |
+| The same, negative against `vss_out` | 5.0 V max | 8.06 V, missed | 9.14 V, missed | 9.05 V, missed | 3.91 V |
+| Largest reverse voltage on a pad diode over its card's breakdown voltage | 1 max | 1.03, missed | 1.15, missed | 1.15, missed | 0.64 |
 
-The noise-parameter script gives, at tt on the extracted cells: Fmin of the bare core 1.15 dB with Rn of 39.6 ohm, and for the whole input Rn of 11.2 ohm and Zopt of 64 - j13 ohm. Its design mode finds the exact power match out of reach, because the pad network's diodes and wiring hold 169 fF more than it wants, and picks Lg alone at 9.3 nH (S11 of -10.8 dB predicted at tt). We took 9.6 nH, which balances S11 between slow_hot and fast_cold.
+The previous HBM rows read M1's gate to source alone, beside a made-up clamp, and passed the negative zaps (2.89 and 3.62 V at worst). The worst oxide of the negative zaps against vdd and `vss_out` is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`. The model's P1dB row regressed with the merged core, because the transistors now compress more slowly than the model's cubic, which its limiter can't follow. It stands in `signoff/pending` too, with no attempt yet.
 
-A positive zap against either ground crosses the up diode and the pad ring's clamp, and against `vss_in` the ground pair too, so M1's gate passes 5.0 V there. Those two rows stand in `signoff/pending` with their three attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`. The list of what is not met or not built is `signoff/pending`, which CI prints.
+The noise-parameter script gives, at tt on the extracted cells, Fmin of the bare core of 1.08 dB with Rn of 40.3 ohm, and for the whole input Rn of 10.5 ohm and Zopt of 58 - j16 ohm (Lg 9.6 nH, before the pick). Its design mode picks Lg alone at 8.7 to 9.9 nH over the corners, and the sp bench at 9.0 to 9.6 nH put the best balance of S11 between slow_hot and fast_cold at 9.4 nH.
 
 ## Records
 
@@ -115,13 +121,16 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 | `make crossings` | sp, noise and supply at the corners that the locked set leaves out: ss with res and cap low and `pad_scale` 0.85, ff with res and cap high and `pad_scale` 1.15, each at -40 and 85 C, ff at 85 C and 1.7 V, and ss at -40 C and 1.9 V (`records/crossings.toml`) | `records/crossings.md` |
 | `make coupling` | sp at every corner with more coupling between the grounds (another 180 fF between them and 60 fF to vdd, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring), with 100, 10 and 1 ohm across them, and with 1 nH ground leads (`records/coupling.toml`) | `records/coupling.md` |
 | `make esd-size` | esd, sp and noise at tt with every diode of the pad network's schematic scaled from a quarter to four times (`records/pad_network.toml`, `impadine/esdscale.py`) | `records/esd_size.md` |
+| `make pair-size` | esd at tt and sp at fast_cold with the ground pair of the pad network's schematic alone scaled from one to sixteen times (`records/pad_network.toml`) | `records/pair_size.md` |
+| `make well-resistance` | esd at every corner with the low-injection resistance of the well between each diode stripe and its taps added to the pad network's diodes, beside the diodes as built | `records/well_resistance.md` |
+| `make ground-returns` | sp at fast_cold over the square of ground returns, each from 0.1 to 0.75 nH in 0.1 nH steps, uncoupled and coupled by 0.3 (`records/ground_returns.toml`) | `records/ground_returns.md` |
 | `make down-diode-ground` | sp and esd at every corner with the down diode's anode on `vss_in`, as built, and in the substrate on `vss_out` (`records/pad_network.toml`) | `records/down_diode_ground.md` |
 | `make enable-off` | S-parameters and supply current with `en` low at every corner (`records/enable_off.toml`) | `records/enable_off.md` |
 | `make two-tone` | two equal tones at 2.13 and 2.15 GHz through the whole circuit at tt, extracted, at -35, -30 and -25 dBm a tone and at two time steps, IM3 by Fourier over the last whole 100 ns common period, and once with both tones off for the pad's DC (`records/two_tone.toml`, `impadine/twotone.py`), beside the model bench at tt | `records/two_tone.md` |
 | `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
 | `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
-On the extracted cells every crossing meets every row (S11 is -12.8 dB at worst, at ff with res and cap low, 1.7 V and 85 C). mu stays at 1.052 or more with another 180 fF between the grounds and at 1.031 or more with another 250 fF. A join of 10 ohm or 1 ohm across the grounds (0.87 to 0.96) and 1 nH ground leads (0.81 at fast_cold) take mu below 1, and stand as listed misses. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's gate voltage falling with the diodes' size and the match failing at four times the drawn size, and the down diode in the substrate fails the negative zap against `vss_in` (11.8 V) and lowers mu to 1.062.
+The crossings, two-tone, budget, enable-off, esd-size and down-diode-ground records and the datasheet's plots were written on the two-row core before the merge, and have not been run again on it. On that core every crossing met every row (S11 was -12.8 dB at worst, at ff with res and cap low, 1.7 V and 85 C). On the merged core (`make coupling`), mu stays at 1.143 or more with another 180 fF between the grounds and at 1.077 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds now hold 1.090 and 1.057, because R_c2 damps the ground leads. Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's gate voltage falling with the diodes' size and the match failing at four times the drawn size, and the down diode in the substrate fails the negative zap against `vss_in` (11.8 V) and lowers mu to 1.062.
 
 The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 through the fundamental and the third-order product at the lowest tone power, for each product. It is -2.22 dBm at tt for the worse product (2.17 GHz) and -1.94 dBm for the other, and it moves 0.02 dB at half the time step. The model's IIP3 at tt, -2.48 dBm, lies 0.26 dB below it, so the model is the more cautious of the two. The IM3 slopes are 3.11, so the crossing of freely fitted lines lies about 1.8 dB lower, and the record gives it only for comparison. The decks run at tight tolerances (reltol of 1e-4, vntol of 1e-8, chgtol of 1e-18), because ngspice's default ones leak charge onto the pad behind R_bias under drive. The run with both tones off holds the pad's DC to under a microvolt, and the tones move it by 2.5 to 5.4 uV over the window at the bench's step. The Friis budget gives a receiver noise figure of 4.68 dB at worst (slow_hot) against 9 dB and an IIP3 of -9.42 dBm at worst (fast_cold) against -16.9 dBm. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 
@@ -129,12 +138,12 @@ The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 th
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sp` | .sp from 10 MHz to 10 GHz, 61 points in band | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min with its frequency, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd below the band |
+| `sp` | .sp from 10 MHz to 30 GHz, 61 points in band, then the same over a grid of 50 board cases (each ground return at 0.1, 0.2, 0.3, 0.5 and 0.75 nH, `k_ground` at 0 and at its limit of 0.3) | s21_band_min_db, s11_band_max_db, s22_band_max_db, s21_2g14_db, S21 at both band edges, f_peak_ghz, mu_min to 10 GHz and mu_min_30g to 30 GHz with their frequencies, mu_margin over 0.3 to 6 GHz with its frequency, the peak of abs(Z) at the chip's vdd below the band, mu_grid_min with the case and frequency where it falls |
 | `noise` | .noise at 2.14 GHz, source at 290 K by `dtemp`, noiseless load; R_bias found by its kind in either netlist (`impadine/noiseshare.py`) | nf_2g14_db, rbias_share_db |
 | `noise_check` | the noise bench's source and formula on a matched 6 dB attenuator at the corner temperature | check_error_db |
 | `supply` | transient, en rising after 200 ns with a 1 ns edge, ten bias time constants | idd_ma, idd_off_ua, settle_us |
 | `function` | transient of the whole circuit with a -30 dBm tone, gain by Fourier over whole cycles (`impadine/tone.py`) | gain_db |
-| `esd` | transient of the unpowered chip under a 2 kV HBM current (1.33 A peak, 4.4 ns rise, 150 ns decay) into `rfin`, against vdd, `vss_in` and `vss_out` in both polarities with the other pins floating, beside the pad ring's clamp (2.0 V holding voltage, 1 ohm) from vdd to `vss_out` | M1's peak gate-to-source voltage and M2's peak drain-to-source voltage for each zap |
+| `esd` | transient of the unpowered chip under a 2 kV HBM current (1.33 A peak, 4.4 ns rise, 150 ns decay, 300 ns) into `rfin`, against vdd, `vss_in` and `vss_out` in both polarities with the other pins floating, beside the kit's 1.8 V clamp `sky130_fd_io__top_lvclamp` from vdd to `vss_out` (`benches/lvclamp.spice`, copied with the junction areas of its fingers). The post script reads every MOS of the netlist as run (`impadine/hbm.py`) | for each zap the largest peak from any MOS gate to its drain, source or body (vgs_ZAP) with the device named, vdd to `vss_in`, and the largest reverse voltage on a pad diode over its card's breakdown voltage |
 | `noiseparams` | command: fit of Fmin, Rn and Yopt of `lna_amp` at nine source impedances, chain-matrix transform through the board network and the pad's shunt one-port (`impadine/noiseparams.py`) | fmin_db, rn_core_ohm, rn_in_ohm, nf_predicted_db, nf_error_db, rn_ratio, s11_predicted_db |
 | `model` | command: the transistors' S-parameters and power sweep, the chip's noise parameters at `rfin`, the model's fit, then the model's own S-parameters, power sweep and noise figure in ngspice (`impadine/model.py`, `impadine/compression.py`) | iip3_dbm, p1db_in_dbm, gain_error_db, gain_db, nf_db, nf_error_db, p1db_error_db, and the transistors' own IIP3 and P1dB |
 
@@ -148,7 +157,7 @@ The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 th
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml` and `signoff/lna_padcap.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the two HBM rows of positive zaps against the grounds listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml` and `signoff/lna_padcap.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the missed HBM rows and the model's P1dB row listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
 
 Two commands do all the set-up on a fresh machine of this kind:
 

@@ -10,15 +10,15 @@ The IP is the SPICE subcircuit `lna` with seven ports, one bond pad each. The pa
 
 | Port | Direction | Function | Board connection |
 |---|---|---|---|
-| `rfin` | input | RF input at M1's gate, DC-coupled, carries the gate bias, protected by two diodes | Lg of 9.6 nH in series with a 22 pF DC block from the 50 ohm source |
+| `rfin` | input | RF input at M1's gate, DC-coupled, carries the gate bias, protected by two diodes | Lg of 9.4 nH in series with a 22 pF DC block from the 50 ohm source |
 | `rfout` | output | RF output from the capacitive tap, held at 0 V by 430 ohm | 50 ohm input of the band filter |
 | `iref` | input | reference current into the bias's diode | 100 uA from the board supply |
 | `en` | input | static enable, high is on, CMOS level on vdd | tied high, or a static control line |
 | `vdd` | supply | core, cascode gate, bias and the input's up diode | 1.7 to 1.9 V through the supply lead |
-| `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias and the cascode gate bypass | own ground lead of at most 0.75 nH |
-| `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of at most 0.75 nH |
+| `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias, the core's p-well and the cascode gate bypass | own ground lead of 0.1 to 0.75 nH |
+| `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of 0.1 to 0.75 nH |
 
-Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP.
+Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 3 us or slower. On a 100 ns ramp at tt the clamp drew 0.58 A from an ideal source and 0.43 A through the board's supply lead (a scratch deck), and slower ramps were not run.
 
 ## Operating conditions
 
@@ -66,36 +66,25 @@ The input pad carries two diodes and the grounds a diode pair, all in `lna_padca
 |---|---|---|---|---|---|---|
 | D_down | sky130_fd_pr__diode_pw2nd_05v5 | `vss_in` (anode) and `rfin`, in a p-well over deep n-well | 4 stripes of 0.45 by 20 um | 36 um^2 | 1.55 ohm | 41 fF |
 | D_up | sky130_fd_pr__diode_pd2nw_05v5 | `rfin` (anode) and vdd | 4 stripes of 0.63 by 20 um | 50.4 um^2 | 1.52 ohm | 40 fF |
-| Ground pair, each way | sky130_fd_pr__diode_pd2nw_05v5 | `vss_in` and `vss_out`, in n-well islands | 1 stripe of 0.63 by 20 um | 12.6 um^2 | 5.5 ohm | 13 fF at 0 V |
+| Ground pair, each way | sky130_fd_pr__diode_pd2nw_05v5 | `vss_in` and `vss_out`, in n-well islands | 1 stripe of 0.63 by 20 um | 12.6 um^2 | 5.78 ohm | 13 fF at 0 V |
 
-With 41 fF of wiring the cell holds 122 fF at the pad at tt, which the input match takes in (the noise-parameter script's design mode, `python3 -m impadine.noiseparams --design`). The series resistance leaves out the p-well between each stripe and its taps, which the HBM current floods, and about 0.1 ohm of metal. The kit's cards state no current rating for these diodes.
+With 41 fF of wiring the cell holds 122 fF at the pad at tt, which the input match takes in. The series resistance leaves out about 0.1 ohm of metal and the well between each stripe and its taps (1.0 um at the pad's stripes, 0.5 um in the pair), which we take as flooded by the zap's carriers. At the wells' low-injection sheets every zap would read 12 to 29 V (`make well-resistance`), so every figure below rests on that assumption. The kit's cards state no current rating for these diodes.
 
-The HBM bench (`benches/esd.sp`) drives the standard 2 kV waveform (1.33 A peak, 4.4 ns rise from 10 to 90%, 150 ns decay) into `rfin` of the unpowered chip against one pin, the others floating. The pad ring's clamp from vdd to `vss_out` stands in the bench with a holding voltage of 2.0 V and an on-resistance of 1 ohm (3.4 V at 1.33 A), above the 1.9 V supply so that it can't latch. The IP needs a clamp at least as strong. The row on M1's gate-to-source voltage is 5.0 V, our limit for the 1.8 V gate oxide under a 150 ns pulse, because the kit documents none.
+The HBM bench (`benches/esd.sp`) drives the standard 2 kV waveform (1.33 A peak, 4.4 ns rise from 10 to 90%, 150 ns decay) into `rfin` of the unpowered chip against one pin, the others floating, for 300 ns. The pad ring's clamp is the kit's `sky130_fd_io__top_lvclamp` from vdd to `vss_out`, with the junction areas of its fingers supplied (2.87 V at 1.33 A at tt). Each zap's figure is the largest peak from any MOS gate to its drain, source or body, over every transistor of the extracted netlists (`impadine/hbm.py`). Its limit is 5.0 V, our limit for the 1.8 V gate oxide under a 150 ns pulse, because the kit documents none. A second row holds the largest reverse voltage on a pad diode at or under its card's breakdown voltage (11.7 V for the n+ to p-well card and 12.64 V for the p+ to n-well one at tt, lower at ss).
 
-| Zap at `rfin` | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Positive against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V |
-| Negative against vdd | 5.0 V max | 2.72 V | 2.83 V | 2.89 V | 1.90 V |
-| Positive against `vss_in` | 5.0 V max | 10.41 V, missed | 10.32 V, missed | 9.92 V, missed | 7.71 V, missed |
-| Negative against `vss_in` | 5.0 V max | 3.06 V | 4.22 V | 4.32 V | 1.90 V |
-| Positive against `vss_out` | 5.0 V max | 6.48 V, missed | 7.59 V, missed | 7.81 V, missed | 5.39 V, missed |
-| Negative against `vss_out` | 5.0 V max | 3.06 V | 3.56 V | 3.62 V | 1.90 V |
-
-M1's peak gate-to-source voltage, extracted, from `signoff run signoff/impadine.toml` (bench `esd`). M2's peak drain-to-source voltage is 4.7 V at most, in the positive zap against `vss_in`.
-
-A positive zap against `vss_out` crosses the up diode and the ring's clamp, and one against `vss_in` the ground pair as well, so three junction drops and the clamp's holding voltage lie across M1's gate before any resistance. The IP therefore holds 5.0 V on M1's gate at 2 kV HBM against vdd in both polarities and against both grounds in negative polarity. In positive polarity it holds it up to 0.5 A peak (750 V) against `vss_out` and up to 0.1 A (150 V) against `vss_in`, at every corner (`signoff sim signoff/impadine.toml esd --at hbm_peak=0.1,0.2,0.33,0.5`). Both misses are listed in the project's open items.
-
-The size of the diodes sets both the protection and the input match. With every diode scaled at tt (`make esd-size`, `records/esd_size.md`, on the pad network's schematic) a quarter of the drawn size fails four of the six zaps, and four times the size holds 4.91 V against `vss_out` but takes S11 to -6.1 dB and the noise figure to 2.17 dB.
-
-| Diodes against the drawn size | Positive, vdd | Negative, `vss_in` | Positive, `vss_in` | Positive, `vss_out` | S11 | Noise figure |
+| Zap at `rfin` | Limit | tt | slow_hot | slow_cold | fast_cold | Worst oxide |
 |---|---|---|---|---|---|---|
-| 0.25 | 9.12 V | 9.30 V | 13.59 V | 11.75 V | -10.7 dB | 1.60 dB |
-| 0.5 | 5.09 V | 5.15 V | 11.47 V | 8.53 V | -11.9 dB | 1.59 dB |
-| 1 | 3.06 V | 3.06 V | 10.41 V | 6.48 V | -13.8 dB | 1.60 dB |
-| 2 | 2.04 V | 2.01 V | 8.23 V | 5.44 V | -11.9 dB | 1.69 dB |
-| 4 | 1.51 V | 1.47 V | 6.93 V | 4.91 V | -6.1 dB | 2.17 dB |
+| Positive against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V | M1, gate to source |
+| Negative against vdd | 5.0 V max | 10.11 V, missed | 10.31 V, missed | 10.18 V, missed | 6.74 V, missed | bias output pmos, gate to drain |
+| Positive against `vss_in` | 5.0 V max | 12.06 V, missed | 11.77 V, missed | 11.76 V, missed | 8.63 V, missed | M1, gate to body |
+| Negative against `vss_in` | 5.0 V max | 3.06 V | 4.22 V | 4.32 V | 1.90 V | M1, gate to source or body |
+| Positive against `vss_out` | 5.0 V max | 5.94 V, missed | 7.35 V, missed | 7.14 V, missed | 4.55 V | M1, gate to source |
+| Negative against `vss_out` | 5.0 V max | 8.07 V, missed | 9.14 V, missed | 9.05 V, missed | 3.92 V | bias output pmos, gate to drain |
+| Pad diode reverse voltage over breakdown | 1 max | 1.03, missed | 1.15, missed | 1.15, missed | 0.64 | D_down (positive, `vss_in`), D_up (negative, vdd) |
 
-The down diode sits in a p-well on `vss_in`, which keeps the input loop on one ground. With its anode in the substrate on `vss_out` instead (`make down-diode-ground`, `records/down_diode_ground.md`) mu falls from 1.083 to 1.062 at worst, and a negative zap against `vss_in` crosses the ground pair too and reaches 11.8 V.
+Extracted, from the `esd` bench of `signoff run signoff/impadine.toml`. The IP holds 5.0 V on every oxide at 2 kV HBM against vdd in positive polarity and against `vss_in` in negative polarity. Against vdd in negative polarity and against `vss_out` in both, the zap crosses the ground pair or the up diode with the clamp, and the IP does not hold 2 kV. All misses are listed in the project's open items.
+
+The ground pair sets the trade. With the pair alone scaled on the schematic pad network at tt (`make pair-size`, `records/pair_size.md`), eight times the drawn size holds both negative zaps that cross it (4.88 and 3.06 V), but the lowest mu over the board's square of returns then falls to 0.99 at fast_cold. The positive zap against `vss_in` still reads 7.47 V at sixteen times.
 
 ## Board network
 
@@ -103,20 +92,20 @@ Every figure in this datasheet is simulated with this network, and a board must 
 
 | Element | Value | Note |
 |---|---|---|
-| Gate inductor Lg | 9.6 nH, Q of 30 at 2.14 GHz | one value at every corner |
+| Gate inductor Lg | 9.4 nH, Q of 30 at 2.14 GHz | one value at every corner |
 | DC block | 22 pF | in series with Lg on the source side |
 | Supply lead | 1 nH and 0.5 ohm | |
-| Ground return of `vss_in` | 0.5 nH and 0.1 ohm | kept apart from `vss_out`, at most 0.75 nH |
-| Ground return of `vss_out` | 0.5 nH and 0.1 ohm | kept apart from `vss_in`, at most 0.75 nH |
+| Ground return of `vss_in` | 0.5 nH and 0.1 ohm | kept apart from `vss_out`, 0.1 to 0.75 nH |
+| Ground return of `vss_out` | 0.5 nH and 0.1 ohm | kept apart from `vss_in`, 0.1 to 0.75 nH |
+| Coupling of the two ground returns | 0 | at most 0.3 |
 
-The two ground returns must stay separate down to the board's ground plane, and each must stay at 0.75 nH or less. With both at 0.75 nH mu is 1.062 or more at every corner (project row `mu_ground_075`). At fast_cold it falls to 1.020 at 0.8 nH and to 0.968 at 0.85 nH, near 5.5 GHz, where the two returns resonate with the coupling between the grounds, so a package must hold each lead with that margin. The coupling record (`make coupling`) shows how much the split can bear.
+The two ground returns must stay separate down to the board's ground plane. Each may lie anywhere from 0.1 to 0.75 nH, independently of the other, with a coupling coefficient between the two bond wires of up to 0.3. The sp bench checks that square in every run, at 50 cases (each return at 0.1, 0.2, 0.3, 0.5 and 0.75 nH, the coupling at 0 and at 0.3), and project rows hold mu at 1.05 or more at every corner at the square's corners and at its lowest case, and at 1.0 or more up to 30 GHz with both returns at 0.75 nH. A recorded sweep of the square in 0.1 nH steps at fast_cold (`make ground-returns`, `records/ground_returns.md`) finds its worst point. The coupling record (`make coupling`) shows how much more the split can bear.
 
-- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.052 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.031 or more.
-- A join of 100 ohm across the grounds leaves mu at 1.062 or more.
-- A join of 10 ohm or 1 ohm across the grounds takes mu to 0.87 to 0.96 at every corner, and S11 to -8.3 dB at slow_hot.
-- Both ground leads at 1 nH take mu to 0.81 at fast_cold.
+- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.143 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.077 or more.
+- A join of 100 ohm across the grounds leaves mu at 1.223 or more, and joins of 10 ohm and 1 ohm at 1.090 and 1.057 or more, though S11 then rises to -8.9 dB at slow_hot.
+- Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss in the project's open items.
 
-The last two are listed misses in the project's open items, so a package must never join `vss_in` and `vss_out` through a shared lead, plane or substrate tap.
+A package must still never join `vss_in` and `vss_out` through a shared lead, plane or substrate tap, because the joins above cost the input match.
 
 The S-parameters are referred to the source side of the DC block and to the `rfout` pad. The output has no bond wire in the simulation. The noise figure is that of the same two-port from a 50 ohm source at 290 K, with the loss of Lg included.
 
