@@ -361,6 +361,14 @@ range. With reltol at 1e-4 in the sweep decks the scatter fell below 3% at the s
 slope still rose by about 15% from -30 to -22 dBm, a real fifth-order term. The fit now stops at 0.1 dB,
 the sweep is denser below -20 dBm, and halving moves IIP3 by 0.08 to 0.30 dB at the four corners.
 
+On the merged core the model's P1dB row fails at slow_cold and slow_hot (``model`` in ``signoff run
+signoff/impadine.toml``). The transistors there compress more slowly than their low-power cubic: at
+slow_cold the cubic alone reaches 1 dB at -10.84 dBm, while the transistors reach it at -8.67 dBm, with IIP3
+at -1.27 dBm. The limiter can only add compression, so the model stays at the cubic's P1dB, 2.26 dB below
+the transistors, which is the cautious side. A fifth-order term that keeps the transfer monotonic moves
+P1dB by at most about 0.3 dB (it must stay under 9/20 of a3 squared), and a larger one makes the gain
+recover above P1dB, so the model needs another form of compression. The row stands in ``signoff/pending``.
+
 Two-tone record
 ---------------
 

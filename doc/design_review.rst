@@ -193,7 +193,7 @@ Findings
        in bypass could not reach -10 dB with plain DC blocks.
      - high
      - Planned: the d-end DC block is a series capacitor of about 0.25 to 0.33 pF that steps d up to the
-       pad's level. The pad now sits lower, with Lg at 9.6 nH, and the capacitor is picked again with the
+       pad's level. The pad now sits lower, with Lg at 9.4 nH, and the capacitor is picked again with the
        bypass.
      - Not built yet. The bypass rows (bypass_s21, bypass_s11, bypass_s22) will cover it.
    * - B2
@@ -202,11 +202,12 @@ Findings
      - high
      - An anti-parallel pair of p+ to n-well diodes joins ``vss_in`` and ``vss_out`` in ``lna_padcap``, and
        the HBM bench zaps ``rfin`` against ``vdd``, ``vss_in`` and ``vss_out`` in both polarities. The path
-       against ``vss_in`` still crosses the up diode, the ring's clamp and the pair, and M1's gate reaches
-       7.7 to 10.4 V there and 5.4 to 7.8 V against ``vss_out``, listed misses after three attempts
-       (``doc/design_notes.rst``, ESD).
-     - The ``esd`` bench's six project rows at every corner in ``signoff run signoff/impadine.toml``. The
-       four rows of negative zaps and the positive zap against ``vdd`` hold (4.38 V at worst, slow_cold).
+       against ``vss_in`` still crosses the up diode, the ring's clamp and the pair, and the largest oxide
+       voltage reaches 8.6 to 12.1 V there and 4.6 to 7.3 V against ``vss_out`` with the kit's clamp,
+       listed misses (``doc/design_notes.rst``, ESD). R4.1 and R4.2 cover the negative zaps.
+     - The ``esd`` bench's project rows at every corner in ``signoff run signoff/impadine.toml``. The
+       positive zap against ``vdd`` and the negative one against ``vss_in`` hold (4.38 V at worst,
+       slow_cold).
    * - B3
      - The 05v5 diode cards carry 981e-12 ohm in series, so a gate-voltage row on them passes a diode of any
        size.

@@ -18,7 +18,7 @@ The IP is the SPICE subcircuit `lna` with seven ports, one bond pad each. The pa
 | `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias, the core's p-well and the cascode gate bypass | own ground lead of 0.1 to 0.75 nH |
 | `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of 0.1 to 0.75 nH |
 
-Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 3 us or slower. On a 100 ns ramp at tt the clamp drew 0.58 A from an ideal source and 0.43 A through the board's supply lead (a scratch deck), and slower ramps were not run.
+Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 5 us or slower. Through the board's supply lead the clamp drew 0.35 to 0.56 A on a 100 ns ramp, still 93 mA at slow_hot on a 3 us ramp, and 57 uA or less at 5 us (a scratch deck of the clamp alone at the four corners).
 
 ## Operating conditions
 
@@ -45,16 +45,16 @@ With `en` low the core and the mirror are off, and the reference current still f
 | slow_cold | 3.55 mA | 100.0 uA | 26.8 us |
 | fast_cold | 4.50 mA | 100.0 uA | 21.2 us |
 
-The figures come from `signoff sim signoff/impadine.toml supply --samples 0 --corner tt,slow_hot,slow_cold,fast_cold` on the extracted netlist.
+The figures come from `signoff sim signoff/impadine.toml supply --samples 0 --corner tt,slow_hot,slow_cold,fast_cold` on the extracted netlist of the merged core, and are those of the two-row core to the last digit shown.
 
-The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -26 to -29 dB.
+The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -31 to -33 dB.
 
 | Corner | S11 at 2.14 GHz | S21 at 2.14 GHz | S12 at 2.14 GHz | S22 at 2.14 GHz | vdd plus iref |
 |---|---|---|---|---|---|
-| tt | -1.9 dB | -27.0 dB | -26.9 dB | -10.9 dB | 100.0 uA |
-| slow_hot | -2.0 dB | -28.8 dB | -28.7 dB | -15.8 dB | 100.0 uA |
-| slow_cold | -2.0 dB | -29.1 dB | -28.9 dB | -16.7 dB | 100.0 uA |
-| fast_cold | -1.7 dB | -25.5 dB | -25.4 dB | -7.5 dB | 100.0 uA |
+| tt | -2.3 dB | -32.4 dB | -32.6 dB | -8.3 dB | 100.0 uA |
+| slow_hot | -2.4 dB | -33.0 dB | -33.5 dB | -10.5 dB | 100.0 uA |
+| slow_cold | -2.4 dB | -33.0 dB | -33.3 dB | -11.0 dB | 100.0 uA |
+| fast_cold | -2.1 dB | -30.8 dB | -30.9 dB | -6.1 dB | 100.0 uA |
 
 These figures come from `make enable-off`, which runs `signoff sim records/enable_off.toml enable_off --samples 0` (`benches/enable_off.sp`, the board network of every bench with `en` held at 0 V) on the extracted netlist and writes `records/enable_off.md`.
 
@@ -127,20 +127,20 @@ Each row below is a row of the specification, at every corner where it applies. 
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | extracted | 14.09 dB | 12.67 dB | 13.43 dB | 15.31 dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 13.94 dB | 12.54 dB | 13.27 dB | 15.16 dB |
-| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.63 dB | 2.29 dB | 1.44 dB | 1.07 dB |
-| Noise figure at 2.14 GHz, stretch | 3.0 dB max at tt | extracted | 1.63 dB | | | |
-| S11, highest in band | -7 dB max | extracted | -14.1 dB | -12.4 dB | -14.0 dB | -12.1 dB |
+| S21, lowest in band | 9 dB min | extracted | 12.94 dB | 11.38 dB | 12.12 dB | 14.29 dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.81 dB | 11.25 dB | 11.95 dB | 14.16 dB |
+| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.57 dB | 2.22 dB | 1.40 dB | 1.02 dB |
+| Noise figure at 2.14 GHz, stretch | 3.0 dB max at tt | extracted | 1.57 dB | | | |
+| S11, highest in band | -7 dB max | extracted | -15.4 dB | -13.4 dB | -15.1 dB | -13.5 dB |
 | Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 mA | | | |
 | Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.097 | 1.082 | 1.083 | 1.103 |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 14.14 dB | 12.81 dB | 13.57 dB | 15.42 dB |
-| IIP3 | -12 dBm min | model | -2.48 dBm | -2.63 dBm | -3.47 dBm | -2.82 dBm |
-| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.058 dB | 0.053 dB | 0.055 dB | 0.076 dB |
-| Input P1dB, stretch | -20 dBm min at tt | model | -12.21 dBm | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.234 | 1.223 | 1.230 | 1.235 |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 dB | 11.52 dB | 12.25 dB | 14.39 dB |
+| IIP3 | -12 dBm min | model | -0.27 dBm | -0.53 dBm | -1.22 dBm | -0.88 dBm |
+| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.126 dB | 0.168 dB | 0.157 dB | 0.096 dB |
+| Input P1dB, stretch | -20 dBm min at tt | model | -9.83 dBm | | | |
 
-mu is lowest near 3.9 to 4.4 GHz at every corner. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
+These figures are from the `signoff run signoff/impadine.toml` of the merged core with Lg of 9.4 nH. mu with the board's returns is lowest between 10 MHz and 1.4 GHz, below the band. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
 
 ## Linearity
 
@@ -195,21 +195,21 @@ The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.
 
 ## Corners beyond the locked set
 
-The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row. The worst figures are these.
+The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row on the merged core. The worst figures are these.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, lowest in band | 9 dB min | 13.50 dB | ff, res and cap high, 1.9 V, 85 C |
-| S11, highest in band | -7 dB max | -12.77 dB | ff, res and cap low, 1.7 V, 85 C |
-| Noise figure at 2.14 GHz | 4.0 dB max | 2.02 dB | ss, res and cap low, 1.7 V, 85 C |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.082 | ss, res and cap high, 1.9 V, -40 C |
+| S21, lowest in band | 9 dB min | 12.15 dB | ff, res and cap high, 1.9 V, 85 C |
+| S11, highest in band | -7 dB max | -13.46 dB | ss, res and cap low, 1.7 V, 85 C |
+| Noise figure at 2.14 GHz | 4.0 dB max | 1.93 dB | ss, res and cap low, 1.7 V, 85 C |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.222 | ff, res and cap high, 1.9 V, 85 C |
 | Supply current, vdd plus iref | 8.5 mA max | 4.74 mA | ff, res and cap high, 1.9 V, 85 C |
 
 The lowest supply current of the crossings is 3.55 mA, at ss with res and cap low, 1.7 V and -40 C.
 
 ## Mismatch
 
-The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.13 to 0.16 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
+The replica's threshold mismatch moves the core current, and with it the gain. Over 20 fixed-seed samples of the sp bench at each corner, the lowest S21 in band falls by 0.13 to 0.17 dB below the nominal figure (extracted, the mismatch row of `signoff run signoff/impadine.toml` above). The spread of the supply current over 20 samples at tt is in the same table.
 
 ## Layout
 

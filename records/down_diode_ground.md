@@ -5,13 +5,13 @@ Netlists: lna_core and lna_bias extracted from their layouts, lna_outmatch as sc
 | Where | mu | mu_floor | s11 (dB) | s21 (dB) | esd_negative_vss_in (V) | esd_negative_vss_out (V) |
 |---|---|---|---|---|---|---|
 | Limit | at least 1 | at least 1.05 | at most -7 | at least 9 | at most 5 | at most 5 |
-| tt anode on vss_in | 1.099 | 1.099 | -13.81 | 14.33 | 3.063 | 3.063 |
-| slow_hot anode on vss_in | 1.083 | 1.083 | -15.55 | 12.91 | 4.219 | 3.555 |
-| slow_cold anode on vss_in | 1.085 | 1.085 | -16.01 | 13.64 | 4.317 | 3.619 |
-| fast_cold anode on vss_in | 1.109 | 1.109 | -10.23 | 15.43 | 1.902 | 1.902 |
-| tt anode on vss_out | 1.075 | 1.075 | -13.77 | 14.27 | **9.299 (missed)** | 3.061 |
-| slow_hot anode on vss_out | 1.062 | 1.062 | -14.3 | 12.83 | **11.63 (missed)** | 4.216 |
-| slow_cold anode on vss_out | 1.062 | 1.062 | -15.52 | 13.56 | **11.8 (missed)** | 4.314 |
-| fast_cold anode on vss_out | 1.082 | 1.082 | -10.71 | 15.43 | **6.026 (missed)** | 1.901 |
+| tt anode on vss_in | 1.233 | 1.233 | -14.95 | 13.15 | 3.062 | **8.075 (missed)** |
+| slow_hot anode on vss_in | 1.223 | 1.223 | -16.55 | 11.59 | 4.219 | **9.136 (missed)** |
+| slow_cold anode on vss_in | 1.23 | 1.23 | -16.91 | 12.3 | 4.317 | **9.047 (missed)** |
+| fast_cold anode on vss_in | 1.232 | 1.232 | -11.52 | 14.4 | 1.902 | 3.916 |
+| tt anode on vss_out | 1.23 | 1.23 | -15.2 | 13.07 | **8.454 (missed)** | 3.061 |
+| slow_hot anode on vss_out | 1.223 | 1.223 | -15.62 | 11.48 | **10.58 (missed)** | 4.216 |
+| slow_cold anode on vss_out | 1.228 | 1.228 | -16.88 | 12.19 | **10.69 (missed)** | 4.314 |
+| fast_cold anode on vss_out | 1.231 | 1.231 | -12.18 | 14.38 | **5.605 (missed)** | 1.901 |
 
-4 of the cells miss their limit.
+7 of the cells miss their limit.

@@ -1,75 +1,139 @@
-Written by make ground-returns from signoff sim records/ground_returns.toml sp --corner fast_cold over the square of ground returns.
+Written by make ground-returns from signoff sim records/ground_returns.toml sp --corner fast_cold over the square of ground returns, k_ground at 0 and at k_ground_limit of benches/sp.sp.
 
 Netlists: lna_core and lna_bias and lna_padcap extracted from their layouts, lna_outmatch as schematics.
 
 | Where | mu | f_mu (GHz) | mu_30g | f_mu_30g (GHz) |
 |---|---|---|---|---|
 | Limit | at least 1.05 | at least 0 | at least 1.05 | at least 0 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.1n | **1.018 (missed)** | 7.079 | **1.018 (missed)** | 7.079 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.2n | **1.027 (missed)** | 5.495 | **1.027 (missed)** | 5.495 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.3n | **1.037 (missed)** | 4.898 | **1.037 (missed)** | 4.898 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.4n | **1.047 (missed)** | 4.571 | **1.047 (missed)** | 4.571 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.5n | 1.057 | 4.266 | 1.057 | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.6n | 1.066 | 4.169 | 1.066 | 4.169 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.7n | 1.075 | 3.981 | 1.075 | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.75n | 1.079 | 3.981 | 1.079 | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.1n | **1.015 (missed)** | 6.918 | **1.015 (missed)** | 6.918 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.2n | **1.023 (missed)** | 5.495 | **1.023 (missed)** | 5.495 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.3n | **1.032 (missed)** | 4.786 | **1.032 (missed)** | 4.786 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.4n | **1.042 (missed)** | 4.467 | **1.042 (missed)** | 4.467 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.5n | 1.052 | 4.266 | 1.052 | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.6n | 1.061 | 4.074 | 1.061 | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.7n | 1.07 | 3.981 | 1.067 | 29.51 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.75n | 1.074 | 3.89 | 1.068 | 29.51 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.1n | **1.012 (missed)** | 6.761 | **1.012 (missed)** | 6.761 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.2n | **1.019 (missed)** | 5.37 | **1.019 (missed)** | 5.37 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.3n | **1.028 (missed)** | 4.786 | **1.028 (missed)** | 4.786 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.4n | **1.038 (missed)** | 4.467 | **1.038 (missed)** | 4.467 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.5n | **1.047 (missed)** | 4.266 | **1.047 (missed)** | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.6n | 1.057 | 4.074 | 1.057 | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.7n | 1.066 | 3.981 | 1.063 | 29.51 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.75n | 1.07 | 3.89 | 1.064 | 29.51 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.1n | **1.009 (missed)** | 6.607 | **1.009 (missed)** | 6.607 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.2n | **1.014 (missed)** | 5.37 | **1.014 (missed)** | 5.37 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.3n | **1.023 (missed)** | 4.786 | **1.023 (missed)** | 4.786 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.4n | **1.032 (missed)** | 4.467 | **1.032 (missed)** | 4.467 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.5n | **1.042 (missed)** | 4.266 | **1.042 (missed)** | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.6n | 1.052 | 4.074 | 1.052 | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.7n | 1.06 | 3.981 | 1.06 | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.75n | 1.065 | 3.89 | 1.062 | 29.51 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.1n | **1.004 (missed)** | 6.457 | **1.004 (missed)** | 6.457 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.2n | **1.008 (missed)** | 5.495 | **1.008 (missed)** | 5.495 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.3n | **1.016 (missed)** | 4.786 | **1.016 (missed)** | 4.786 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.4n | **1.026 (missed)** | 4.467 | **1.026 (missed)** | 4.467 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.5n | **1.035 (missed)** | 4.266 | **1.035 (missed)** | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.6n | **1.045 (missed)** | 4.074 | **1.045 (missed)** | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.7n | 1.053 | 3.981 | 1.053 | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.75n | 1.057 | 3.981 | 1.057 | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.1n | **0.9997 (missed)** | 6.166 | **0.9997 (missed)** | 6.166 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.2n | **0.9992 (missed)** | 5.623 | **0.9992 (missed)** | 5.623 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.3n | **1.007 (missed)** | 5.012 | **1.007 (missed)** | 5.012 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.4n | **1.017 (missed)** | 4.571 | **1.017 (missed)** | 4.571 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.5n | **1.026 (missed)** | 4.365 | **1.026 (missed)** | 4.365 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.6n | **1.035 (missed)** | 4.169 | **1.035 (missed)** | 4.169 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.7n | **1.044 (missed)** | 4.074 | **1.044 (missed)** | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.75n | **1.047 (missed)** | 3.981 | **1.047 (missed)** | 3.981 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.1n | **0.994 (missed)** | 5.623 | **0.994 (missed)** | 5.623 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.2n | **0.9865 (missed)** | 5.888 | **0.9865 (missed)** | 5.888 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.3n | **0.994 (missed)** | 5.248 | **0.994 (missed)** | 5.248 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.4n | **1.004 (missed)** | 4.786 | **1.004 (missed)** | 4.786 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.5n | **1.013 (missed)** | 4.467 | **1.013 (missed)** | 4.467 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.6n | **1.022 (missed)** | 4.266 | **1.022 (missed)** | 4.266 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.7n | **1.03 (missed)** | 4.074 | **1.03 (missed)** | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.75n | **1.034 (missed)** | 4.074 | **1.034 (missed)** | 4.074 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.1n | **0.9907 (missed)** | 5.495 | **0.9907 (missed)** | 5.495 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.2n | **0.9788 (missed)** | 5.888 | **0.9788 (missed)** | 5.888 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.3n | **0.9846 (missed)** | 5.37 | **0.9846 (missed)** | 5.37 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.4n | **0.995 (missed)** | 4.898 | **0.995 (missed)** | 4.898 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.5n | **1.005 (missed)** | 4.571 | **1.005 (missed)** | 4.571 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.6n | **1.014 (missed)** | 4.365 | **1.014 (missed)** | 4.365 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.7n | **1.022 (missed)** | 4.169 | **1.022 (missed)** | 4.169 |
-| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.75n | **1.026 (missed)** | 4.074 | **1.026 (missed)** | 4.074 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.1n | 1.242 | 6.457 | 1.172 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.2n | 1.261 | 1.202 | 1.174 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.3n | 1.253 | 1.259 | 1.176 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.4n | 1.246 | 1.288 | 1.177 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.5n | 1.24 | 1.318 | 1.178 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.6n | 1.236 | 1.349 | 1.178 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.7n | 1.233 | 1.349 | 1.179 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.1n l_ground_out=0.75n | 1.232 | 1.38 | 1.179 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.1n | 1.245 | 6.31 | 1.174 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.2n | 1.26 | 1.23 | 1.172 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.3n | 1.252 | 1.259 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.4n | 1.245 | 1.318 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.5n | 1.24 | 1.349 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.6n | 1.236 | 1.349 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.7n | 1.233 | 1.38 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.2n l_ground_out=0.75n | 1.232 | 1.38 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.1n | 1.242 | 6.457 | 1.176 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.2n | 1.26 | 1.23 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.3n | 1.252 | 1.288 | 1.168 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.4n | 1.245 | 1.318 | 1.166 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.5n | 1.239 | 1.349 | 1.165 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.6n | 1.235 | 1.38 | 1.164 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.7n | 1.232 | 1.413 | 1.163 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.3n l_ground_out=0.75n | 1.23 | 1.413 | 1.162 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.1n | 1.22 | 10 | 1.178 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.2n | 1.259 | 1.259 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.3n | 1.251 | 1.288 | 1.166 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.4n | 1.243 | 1.349 | 1.162 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.5n | 1.237 | 1.38 | 1.16 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.6n | 1.233 | 1.413 | 1.158 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.7n | 1.229 | 1.445 | 1.156 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.4n l_ground_out=0.75n | 1.228 | 1.445 | 1.155 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.1n | 1.207 | 7.244 | 1.179 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.2n | 1.231 | 10 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.3n | 1.249 | 1.318 | 1.165 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.4n | 1.242 | 1.38 | 1.16 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.5n | 1.235 | 1.413 | 1.156 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.6n | 1.23 | 1.445 | 1.153 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.7n | 1.226 | 1.479 | 1.151 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.5n l_ground_out=0.75n | 1.225 | 1.479 | 1.15 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.1n | 1.188 | 6.918 | 1.18 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.2n | 1.22 | 6.607 | 1.171 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.3n | 1.234 | 10 | 1.164 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.4n | 1.24 | 1.413 | 1.158 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.5n | 1.233 | 1.445 | 1.153 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.6n | 1.227 | 1.479 | 1.15 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.7n | 1.222 | 1.514 | 1.147 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.6n l_ground_out=0.75n | 1.22 | 1.549 | 1.146 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.1n | 1.169 | 6.457 | 1.169 | 6.457 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.2n | 1.175 | 6.457 | 1.172 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.3n | 1.191 | 6.31 | 1.163 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.4n | 1.201 | 6.31 | 1.156 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.5n | 1.201 | 6.166 | 1.151 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.6n | 1.193 | 6.166 | 1.147 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.7n | 1.182 | 6.166 | 1.144 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.7n l_ground_out=0.75n | 1.176 | 6.166 | 1.143 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.1n | 1.159 | 6.31 | 1.159 | 6.31 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.2n | 1.155 | 6.31 | 1.155 | 6.31 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.3n | 1.158 | 6.166 | 1.158 | 6.166 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.4n | 1.16 | 6.166 | 1.156 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.5n | 1.154 | 6.026 | 1.15 | 29.51 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.6n | 1.143 | 6.026 | 1.143 | 6.026 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.7n | 1.131 | 6.026 | 1.131 | 6.026 |
+| fast_cold k_ground=0.0 l_ground_in=0.75n l_ground_out=0.75n | 1.125 | 6.026 | 1.125 | 6.026 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.1n | 1.21 | 6.607 | 1.173 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.2n | 1.226 | 5.37 | 1.178 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.3n | 1.24 | 1.318 | 1.18 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.4n | 1.231 | 1.38 | 1.182 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.5n | 1.223 | 1.38 | 1.182 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.6n | 1.217 | 1.413 | 1.183 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.7n | 1.212 | 1.445 | 1.183 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.1n l_ground_out=0.75n | 1.21 | 1.445 | 1.183 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.1n | 1.197 | 6.457 | 1.175 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.2n | 1.21 | 5.248 | 1.17 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.3n | 1.224 | 4.786 | 1.169 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.4n | 1.226 | 1.38 | 1.169 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.5n | 1.218 | 1.413 | 1.17 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.6n | 1.212 | 1.445 | 1.17 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.7n | 1.207 | 1.445 | 1.171 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.2n l_ground_out=0.75n | 1.205 | 1.479 | 1.171 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.1n | 1.182 | 6.166 | 1.178 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.2n | 1.196 | 5.248 | 1.168 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.3n | 1.209 | 4.677 | 1.163 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.4n | 1.223 | 4.467 | 1.16 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.5n | 1.216 | 1.445 | 1.159 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.6n | 1.209 | 1.445 | 1.158 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.7n | 1.205 | 1.479 | 1.157 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.3n l_ground_out=0.75n | 1.203 | 1.479 | 1.157 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.1n | 1.166 | 6.026 | 1.166 | 6.026 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.2n | 1.18 | 5.129 | 1.169 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.3n | 1.194 | 4.677 | 1.16 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.4n | 1.208 | 4.365 | 1.155 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.5n | 1.214 | 1.445 | 1.151 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.6n | 1.208 | 1.479 | 1.149 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.7n | 1.203 | 1.479 | 1.148 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.4n l_ground_out=0.75n | 1.202 | 1.514 | 1.147 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.1n | 1.149 | 5.888 | 1.149 | 5.888 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.2n | 1.163 | 5.129 | 1.163 | 5.129 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.3n | 1.178 | 4.677 | 1.159 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.4n | 1.192 | 4.365 | 1.151 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.5n | 1.206 | 4.169 | 1.147 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.6n | 1.207 | 1.479 | 1.144 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.7n | 1.202 | 1.514 | 1.141 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.5n l_ground_out=0.75n | 1.201 | 1.514 | 1.14 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.1n | 1.13 | 5.754 | 1.13 | 5.754 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.2n | 1.144 | 5.248 | 1.144 | 5.248 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.3n | 1.16 | 4.677 | 1.158 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.4n | 1.174 | 4.365 | 1.149 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.5n | 1.188 | 4.169 | 1.144 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.6n | 1.2 | 4.074 | 1.14 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.7n | 1.202 | 1.514 | 1.137 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.6n l_ground_out=0.75n | 1.2 | 1.549 | 1.136 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.1n | 1.109 | 5.623 | 1.109 | 5.623 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.2n | 1.122 | 5.248 | 1.122 | 5.248 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.3n | 1.139 | 4.786 | 1.139 | 4.786 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.4n | 1.154 | 4.467 | 1.148 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.5n | 1.167 | 4.266 | 1.142 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.6n | 1.18 | 4.074 | 1.137 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.7n | 1.191 | 3.981 | 1.134 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.7n l_ground_out=0.75n | 1.197 | 3.981 | 1.133 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.1n | 1.099 | 5.623 | 1.099 | 5.623 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.2n | 1.11 | 5.248 | 1.11 | 5.248 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.3n | 1.127 | 4.898 | 1.127 | 4.898 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.4n | 1.142 | 4.571 | 1.142 | 4.571 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.5n | 1.156 | 4.266 | 1.141 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.6n | 1.169 | 4.169 | 1.136 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.7n | 1.18 | 3.981 | 1.133 | 29.51 |
+| fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.75n | 1.185 | 3.981 | 1.132 | 29.51 |
 
-96 of the cells miss their limit.
+0 of the cells miss their limit.
 
-The lowest mu to 30 GHz is 0.9788 at 5.89 GHz, at fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.2n.
+The lowest mu to 30 GHz is 1.099 at 5.62 GHz, at fast_cold k_ground={k_ground_limit} l_ground_in=0.75n l_ground_out=0.1n.

@@ -6,35 +6,35 @@ Two equal tones at 2.13 and 2.15 GHz at tt, with the fundamentals and the third-
 
 | Tone power (dBm) | 2.13 GHz out (dBm) | 2.15 GHz out (dBm) | IM3 at 2.11 GHz (dBm) | IM3 at 2.17 GHz (dBm) | IIP3 at this power alone, 2.11 / 2.17 GHz (dBm) | Pad drift, 64 / 128 steps a cycle (uV) |
 |---|---|---|---|---|---|---|
-| -35.01 | -20.86 | -20.89 | -86.99 | -86.45 | -1.94 / -2.22 | 2.5 / 12.7 |
-| -30.01 | -15.88 | -15.91 | -71.49 | -70.99 | -2.20 / -2.47 | 2.6 / 26.1 |
-| -25.01 | -10.97 | -11.00 | -55.87 | -55.40 | -2.56 / -2.81 | 5.4 / 31.4 |
+| -35.01 | -22.00 | -22.03 | -91.81 | -91.10 | -0.10 / -0.47 | 3.6 / 1.3 |
+| -30.01 | -17.02 | -17.04 | -76.83 | -76.31 | -0.10 / -0.38 | 2.0 / 2.6 |
+| -25.01 | -12.07 | -12.10 | -61.59 | -61.06 | -0.25 / -0.53 | 1.9 / 2.0 |
 
 The IIP3 is read from lines of slope 1 and 3 through the fundamental and the product at the lowest tone power (-35.01 dBm), for each product. The crossing of freely fitted lines is given beside it for comparison.
 
 | IIP3 (dBm) | Steps a cycle | 2.11 GHz product | 2.17 GHz product | Worse |
 |---|---|---|---|---|
-| Slope 1 and 3 at the lowest power | 64 | -1.94 | -2.22 | -2.22 |
-| Slope 1 and 3 at the lowest power | 128 | -1.92 | -2.22 | -2.22 |
-| Crossing of the fitted lines | 64 | -3.84 | -4.01 | -4.01 |
-| Crossing of the fitted lines | 128 | -3.80 | -3.96 | -3.96 |
+| Slope 1 and 3 at the lowest power | 64 | -0.10 | -0.47 | -0.47 |
+| Slope 1 and 3 at the lowest power | 128 | 0.08 | -0.24 | -0.24 |
+| Crossing of the fitted lines | 64 | -0.57 | -0.63 | -0.63 |
+| Crossing of the fitted lines | 128 | -0.98 | -1.18 | -1.18 |
 
 | Product | Steps a cycle | Fundamental slope | IM3 slope |
 |---|---|---|---|
-| 2.11 GHz, with the 2.13 GHz tone | 64 | 0.989 | 3.112 |
-| 2.11 GHz, with the 2.13 GHz tone | 128 | 0.989 | 3.113 |
-| 2.17 GHz, with the 2.15 GHz tone | 64 | 0.989 | 3.105 |
-| 2.17 GHz, with the 2.15 GHz tone | 128 | 0.989 | 3.105 |
+| 2.11 GHz, with the 2.13 GHz tone | 64 | 0.993 | 3.022 |
+| 2.11 GHz, with the 2.13 GHz tone | 128 | 0.993 | 3.055 |
+| 2.17 GHz, with the 2.15 GHz tone | 64 | 0.993 | 3.004 |
+| 2.17 GHz, with the 2.15 GHz tone | 128 | 0.993 | 3.049 |
 
 An IM3 slope above 3 puts the crossing of the fitted lines below the intercept at the lowest power.
 
 | Figure | Value (dBm) | Netlist |
 |---|---|---|
-| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -2.22 | extracted cells |
-| IIP3 from the model | -2.48 | model |
-| Two tones less model | 0.26 | |
+| IIP3 from the two tones, worse product (2.17 GHz), 64 steps a cycle | -0.47 | extracted cells |
+| IIP3 from the model | -0.27 | model |
+| Two tones less model | -0.20 | |
 
-The largest change of a product level from 64 to 128 steps a cycle is 0.26 dB (2.11 GHz at -30.0 dBm), and the IIP3 at the lowest power moves 0.02 dB.
+The largest change of a product level from 64 to 128 steps a cycle is 0.45 dB (2.17 GHz at -35.0 dBm), and the IIP3 at the lowest power moves 0.23 dB.
 
 The same deck with both tones off (`tt tone_scale=0.0`) shows whether the pad's DC holds over the window without drive.
 
