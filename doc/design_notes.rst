@@ -365,9 +365,19 @@ On the merged core the model's P1dB row fails at slow_cold and slow_hot (``model
 signoff/impadine.toml``). The transistors there compress more slowly than their low-power cubic: at
 slow_cold the cubic alone reaches 1 dB at -10.84 dBm, while the transistors reach it at -8.67 dBm, with IIP3
 at -1.27 dBm. The limiter can only add compression, so the model stays at the cubic's P1dB, 2.26 dB below
-the transistors, which is the cautious side. A fifth-order term that keeps the transfer monotonic moves
-P1dB by at most about 0.3 dB (it must stay under 9/20 of a3 squared), and a larger one makes the gain
-recover above P1dB, so the model needs another form of compression. The row stands in ``signoff/pending``.
+the transistors, which is the cautious side. Three forms of a fifth-order term a5 were tried on the model's
+describing function in Python, with a synthetic cubic whose own P1dB lay at -12.64 dBm, before any bench run:
+
+1. a5 held under 9/20 of a3 squared, so that the transfer has a peak and never rises again. It moves P1dB by
+   about 0.3 dB at most, against the 2.2 dB wanted.
+2. a5 alone set for the target P1dB. Past about 2 dB the gain only dips to 1 dB at the bottom of a shallow
+   well and recovers, so the model's own sweep could find no P1dB or a false one.
+3. a5 set to leave 0.5 dB of compression at the target, with the limiter adding the rest. The fifth-order
+   rise then fights the limiter, the gain stays within 0.02 dB of the 1 dB line over 2 dB of power, and P1dB
+   came out 0.35 dB early for a target 3.6 dB past the cubic and 4 dB late for one 4.6 dB past it.
+
+None went into the model, which keeps its cubic and limiter, and the row stands in ``signoff/pending``. A
+compression that follows the transistors needs a limiter with a knee whose sharpness is fitted too.
 
 Two-tone record
 ---------------

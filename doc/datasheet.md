@@ -111,7 +111,7 @@ The S-parameters are referred to the source side of the DC block and to the `rfo
 
 ## First measurement
 
-At tt a first board should see S21 of 14.1 to 14.2 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 12.8 to 15.4 dB and the noise figure 1.1 to 2.3 dB. The gain peaks at 2.12 GHz at tt, and between 2.06 GHz (slow_hot) and 2.19 GHz (fast_cold) at the other corners. S22 in the band is -14.1 dB or lower at tt and rises to -8.9 dB at fast_cold, and S12 stays below -24.8 dB. These figures are extracted and come from the curve runs below (`make datasheet`).
+At tt a first board should see S21 of 12.9 to 13.0 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 11.5 to 14.4 dB and the noise figure 1.0 to 2.2 dB. The gain peaks at 2.12 GHz at tt, and between 2.05 GHz (slow_hot) and 2.20 GHz (fast_cold) at the other corners. S22 in the band is -10.5 dB or lower at tt and rises to -8.0 dB at fast_cold, because R_c2 spoils the tap's Q. These figures are extracted and come from the sp bench and the curve runs below (`make datasheet`).
 
 ![S11, S21, S12 and S22 from 1 to 4 GHz at the four corners](plots/s_parameters.png)
 
@@ -144,17 +144,17 @@ These figures are from the `signoff run signoff/impadine.toml` of the merged cor
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. The model follows them to the input P1dB within 0.43 dB at every corner.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and the model, whose limiter can only add compression, reaches 1 dB 1.22 and 2.26 dB earlier than they do, a listed miss on the cautious side.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| IIP3 | model | -2.48 dBm | -2.63 dBm | -3.47 dBm | -2.82 dBm |
-| IIP3 of the cubic fitted to the transistors | extracted | -2.35 dBm | -2.68 dBm | -3.52 dBm | -2.38 dBm |
-| Input P1dB | model | -12.21 dBm | -12.09 dBm | -12.99 dBm | -12.96 dBm |
-| Input P1dB | extracted | -12.21 dBm | -11.86 dBm | -12.56 dBm | -12.90 dBm |
-| Noise figure at 2.14 GHz, in the board network | model | 1.58 dB | 2.21 dB | 1.39 dB | 1.03 dB |
+| IIP3 | model | -0.27 dBm | -0.53 dBm | -1.22 dBm | -0.88 dBm |
+| IIP3 of the cubic fitted to the transistors | extracted | -0.32 dBm | -0.58 dBm | -1.27 dBm | -0.70 dBm |
+| Input P1dB | model | -9.83 dBm | -10.15 dBm | -10.94 dBm | -11.01 dBm |
+| Input P1dB | extracted | -9.62 dBm | -8.93 dBm | -8.67 dBm | -10.92 dBm |
+| Noise figure at 2.14 GHz, in the board network | model | 1.53 dB | 2.17 dB | 1.37 dB | 0.99 dB |
 
-The figures come from `signoff sim signoff/impadine.toml model --samples 0`, the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.04 to 0.08 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
+The figures come from `signoff sim signoff/impadine.toml model --samples 0`, the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.03 to 0.05 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
 
 ![Gain against available input power, transistors beside the model, at the four corners](plots/compression.png)
 
@@ -166,13 +166,13 @@ Two equal tones at 2.13 and 2.15 GHz through the whole circuit, extracted, at tt
 
 | Quantity | Figure |
 |---|---|
-| IIP3 from lines of slope 1 and 3 through the lowest power, worse product (2.17 GHz) | -2.22 dBm |
-| The same, 2.11 GHz product | -1.94 dBm |
-| The same at half the time step, worse product | -2.22 dBm |
-| IM3 slope | 3.11 |
-| IIP3 from the model at tt | -2.48 dBm |
+| IIP3 from lines of slope 1 and 3 through the lowest power, worse product (2.17 GHz) | -0.47 dBm |
+| The same, 2.11 GHz product | -0.10 dBm |
+| The same at half the time step, worse product | -0.24 dBm |
+| IM3 slope | 3.00 to 3.06 |
+| IIP3 from the model at tt | -0.27 dBm |
 
-The model's IIP3 lies 0.26 dB below the customary two-tone figure, so the model is the more cautious of the two. A first measurement should expect an IIP3 near -2.2 dBm at tt.
+The model's IIP3 lies 0.20 dB above the customary two-tone figure at the bench's step, and 0.03 dB below it at half the step. A first measurement should expect an IIP3 near -0.5 dBm at tt.
 
 ![Output power of the fundamental and IM3 against tone power at tt](plots/two_tone.png)
 
@@ -184,12 +184,12 @@ The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB 
 
 | Corner | Amplifier noise figure, model | Amplifier noise figure, noise bench | Receiver noise figure | Receiver IIP3 |
 |---|---|---|---|---|
-| tt | 1.58 dB | 1.63 dB | 3.76 dB | -8.38 dBm |
-| slow_hot | 2.21 dB | 2.29 dB | 4.68 dB | -7.49 dBm |
-| slow_cold | 1.39 dB | 1.44 dB | 3.88 dB | -8.28 dBm |
-| fast_cold | 1.03 dB | 1.07 dB | 2.95 dB | -9.42 dBm |
+| tt | 1.53 dB | 1.57 dB | 4.26 dB | -6.93 dBm |
+| slow_hot | 2.17 dB | 2.22 dB | 5.32 dB | -5.87 dBm |
+| slow_cold | 1.36 dB | 1.40 dB | 4.55 dB | -6.60 dBm |
+| fast_cold | 0.99 dB | 1.02 dB | 3.33 dB | -8.19 dBm |
 
-The cascade takes the model's noise figure, which reads 0.04 to 0.08 dB below the noise bench on the transistors of the same run.
+The cascade takes the model's noise figure, which reads 0.03 to 0.05 dB below the noise bench on the transistors of the same run.
 
 The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.9 dBm, are met at every corner. A duplexer ahead of the amplifier takes its loss from the noise-figure margin.
 
@@ -219,7 +219,7 @@ The replica's threshold mismatch moves the core current, and with it the gain. O
 | `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 | `lna_padcap` | 48.2 by 25.2 um | 1,213 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 
-The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and M1 and M2 sit along its lower edge. `lna_padcap` holds the ground pair in two n-well islands on the left, the down diode in the p-well over deep n-well in the middle and the up diode in the n-well ring on the right. The cells are placed side by side at the level above, and the offset between the core and the bias's replica that their distance brings is not simulated.
+The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and the merged row of M1 and M2 runs along its lower edge, over the left half. `lna_padcap` holds the ground pair in two n-well islands on the left, the down diode in the p-well over deep n-well in the middle and the up diode in the n-well ring on the right. The cells are placed side by side at the level above, and the offset between the core and the bias's replica that their distance brings is not simulated.
 
 ![lna_core layout](plots/lna_core.png)
 

@@ -4,10 +4,10 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 
 | Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 14.09 | 1.58 | 1.63 | -2.48 | 22.09 | 3.76 | -8.38 |
-| slow_hot | 12.78 | 2.21 | 2.29 | -2.63 | 20.78 | 4.68 | -7.49 |
-| slow_cold | 13.53 | 1.39 | 1.44 | -3.47 | 21.53 | 3.88 | -8.28 |
-| fast_cold | 15.35 | 1.03 | 1.07 | -2.82 | 23.35 | 2.95 | -9.42 |
+| tt | 12.88 | 1.53 | 1.57 | -0.27 | 20.88 | 4.26 | -6.93 |
+| slow_hot | 11.37 | 2.17 | 2.22 | -0.53 | 19.37 | 5.32 | -5.87 |
+| slow_cold | 12.11 | 1.36 | 1.40 | -1.22 | 20.11 | 4.55 | -6.60 |
+| fast_cold | 14.29 | 0.99 | 1.02 | -0.88 | 22.29 | 3.33 | -8.19 |
 
 | Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 
 | Receiver figure | Worst | Where | Target | Target source |
 |---|---|---|---|---|
-| Noise figure | 4.68 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
-| IIP3 | -9.42 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
+| Noise figure | 5.32 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
+| IIP3 | -8.19 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
 
 0 of the receiver figures miss their target.
