@@ -361,12 +361,12 @@ range. With reltol at 1e-4 in the sweep decks the scatter fell below 3% at the s
 slope still rose by about 15% from -30 to -22 dBm, a real fifth-order term. The fit now stops at 0.1 dB,
 the sweep is denser below -20 dBm, and halving moves IIP3 by 0.08 to 0.30 dB at the four corners.
 
-On the merged core the model's P1dB row fails at slow_cold and slow_hot (``model`` in ``signoff run
+On the merged core the model's P1dB row first failed at slow_cold and slow_hot (``model`` in ``signoff run
 signoff/impadine.toml``). The transistors there compress more slowly than their low-power cubic: at
 slow_cold the cubic alone reaches 1 dB at -10.84 dBm, while the transistors reach it at -8.67 dBm, with IIP3
-at -1.27 dBm. The limiter can only add compression, so the model stays at the cubic's P1dB, 2.26 dB below
-the transistors, which is the cautious side. Three forms of a fifth-order term a5 were tried on the model's
-describing function in Python, with a synthetic cubic whose own P1dB lay at -12.64 dBm, before any bench run:
+at -1.27 dBm. The limiter can only add compression, so the model stayed at the cubic's P1dB, 2.26 dB early.
+Three forms of a fifth-order term a5 were tried first on the model's describing function in Python, with a
+synthetic cubic whose own P1dB lay at -12.64 dBm:
 
 1. a5 held under 9/20 of a3 squared, so that the transfer has a peak and never rises again. It moves P1dB by
    about 0.3 dB at most, against the 2.2 dB wanted.
@@ -376,8 +376,12 @@ describing function in Python, with a synthetic cubic whose own P1dB lay at -12.
    rise then fights the limiter, the gain stays within 0.02 dB of the 1 dB line over 2 dB of power, and P1dB
    came out 0.35 dB early for a target 3.6 dB past the cubic and 4 dB late for one 4.6 dB past it.
 
-None went into the model, which keeps its cubic and limiter, and the row stands in ``signoff/pending``. A
-compression that follows the transistors needs a limiter with a knee whose sharpness is fitted too.
+The model now takes the saturating form v / (1 - a3 v^2 / soft)^soft where the cubic compresses early. It has
+the cubic's a3, so IIP3 stays the cubic's, never folds back, and reaches 1 dB from 0.84 dB past the cubic
+(soft of 0.5) to far beyond it as soft falls. ``soft`` is fitted by bisection to the transistors' P1dB, and
+a target under 0.84 dB past the cubic keeps whichever of the two lands closer. On the merged core it takes
+0.31 at slow_hot and 0.16 at slow_cold, tt keeps the cubic (0.19 dB short), and fast_cold the limiter. The
+model's IIP3 at slow_cold moved from -1.22 to -1.05 dBm, and its fit at half the range moves it by 0.10 dB.
 
 Two-tone record
 ---------------

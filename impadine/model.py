@@ -23,6 +23,7 @@ STEPS_PER_CYCLE = 64
 SWEEP_STOP = 30e-9
 FIT_STARTS = 6  # seeded starts of the small-signal fit
 NO_LIMIT = 1.0  # A, i_limit where the limiter stays out of every sweep
+SOFT_MOST, SOFT_LEAST = 0.5, 0.02  # exponents of the saturating form, 0.84 dB and about 16 dB past the cubic's P1dB
 
 # Small-signal parameters, with the start of the fit. tau is fitted in ps, the rest on a log scale.
 START = {"c_pad": 150e-15, "r_in": 70.0, "l_in": 3e-9, "c_in": 320e-15, "gm": 25e-3, "tau": 0.0,
@@ -275,9 +276,11 @@ def control_transfer(parameters, board):
     return impedance / (impedance + SOURCE_OHM + board) * control[0]
 
 
-def shaped(voltage, a3):
-    """The model's cubic, held at its peak beyond it when compressive."""
+def shaped(voltage, a3, soft=0.0):
+    """The model's cubic, held at its peak beyond it when compressive, or its saturating form."""
     voltage = np.asarray(voltage, dtype=float)
+    if a3 < 0 and soft > 0:
+        return voltage / (1 - a3 * voltage ** 2 / soft) ** soft
     out = voltage + a3 * voltage ** 3
     if a3 < 0:
         peak = math.sqrt(-1 / (3 * a3))
@@ -294,7 +297,8 @@ def fundamental_ratio(amplitude, parameters, points=512):
     """Fundamental of the output current over its small-signal value, for a gate amplitude."""
     angle = 2 * np.pi * (np.arange(points) + 0.5) / points
     gate = amplitude * np.cos(angle)
-    current = limited(parameters["gm"] * shaped(gate, parameters["a3"]), parameters["i_limit"])
+    current = limited(parameters["gm"] * shaped(gate, parameters["a3"], parameters.get("soft", 0.0)),
+                      parameters["i_limit"])
     fundamental = 2 * np.mean(current * np.cos(angle))
     linear = parameters["gm"] * amplitude
     phase = 2j * np.pi * FREQUENCY * parameters["tau"]
@@ -319,20 +323,47 @@ def model_p1db_dbm(parameters, transfer):
     return (low + high) / 2
 
 
+def fitted_soft(fitted, transfer, p1db_target_dbm):
+    """Exponent of the saturating form that puts the model's P1dB at the target, by bisection.
+
+    The form v / (1 - a3 v^2 / soft)^soft has the cubic's a3, and compresses later as soft falls. From
+    SOFT_MOST it reaches 1 dB 0.84 dB past the cubic, so a nearer target keeps the cubic or that form,
+    whichever lands closer.
+    """
+    def p1db(soft):
+        return model_p1db_dbm(dict(fitted, soft=soft), transfer)
+
+    cubic_only, softest = p1db(0.0), p1db(SOFT_MOST)
+    if softest >= p1db_target_dbm:
+        return 0.0 if p1db_target_dbm - cubic_only <= softest - p1db_target_dbm else SOFT_MOST
+    if p1db(SOFT_LEAST) < p1db_target_dbm:
+        raise compression.CompressionError(f"the transistors' P1dB of {p1db_target_dbm:.3g} dBm lies beyond the "
+                                           f"saturating form's reach from the cubic's {cubic_only:.3g} dBm")
+    low, high = math.log(SOFT_LEAST), math.log(SOFT_MOST)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if p1db(math.exp(middle)) >= p1db_target_dbm else (low, middle)
+    return math.exp((low + high) / 2)
+
+
 def large_signal(parameters, cubic, p1db_target_dbm, board):
-    """a3 from the fitted cubic, then i_limit so that the model's P1dB is the transistors'.
+    """a3 from the fitted cubic, then soft or i_limit so that the model's P1dB is the transistors'.
 
     The cubic's relative gain change c per mW of source power is 3/4 a3 |H|^2 / (1 + j w tau), with H the
     transfer to the controlling voltage and P = A^2 / (8 R) for an open-circuit amplitude A. The limiter can
-    only compress more, so it stays out where the cubic alone already compresses at or below the transistors.
+    only compress more, so it stays out where the cubic alone already compresses at or below the transistors,
+    and there the saturating form with the same a3 moves P1dB later instead.
     """
     transfer = control_transfer(parameters, board)
     per_volt_squared = abs(cubic.coefficient) / (8 * SOURCE_OHM * 1e-3)
     tilt = abs(1 + 2j * np.pi * FREQUENCY * parameters["tau"])
     sign = 1.0 if cubic.expanding else -1.0
-    fitted = dict(parameters, a3=sign * 4 / 3 * per_volt_squared * tilt / abs(transfer) ** 2, i_limit=NO_LIMIT)
+    fitted = dict(parameters, a3=sign * 4 / 3 * per_volt_squared * tilt / abs(transfer) ** 2, soft=0.0,
+                  i_limit=NO_LIMIT)
     cubic_only = model_p1db_dbm(fitted, transfer)
     if cubic_only <= p1db_target_dbm:
+        if fitted["a3"] < 0:
+            fitted["soft"] = fitted_soft(fitted, transfer, p1db_target_dbm)
         return fitted, cubic_only
 
     low, high = math.log(1e-6), math.log(NO_LIMIT)
@@ -378,7 +409,7 @@ def run(corner):
     # SMALL SIGNAL
     small_signal, fit_error = fit_small_signal(frequency, measured, board)
     center = int(np.argmin(np.abs(frequency - FREQUENCY)))
-    parameters = small_signal | {"a3": 0.0, "i_limit": NO_LIMIT} | noise
+    parameters = small_signal | {"a3": 0.0, "soft": 0.0, "i_limit": NO_LIMIT} | noise
     model_folder = folder / "model"
     simulate(sparameter_deck(corner, parameters), model_folder / "model_sp.sp")
     model_s = read_sparameters(model_folder)[1]

@@ -19,6 +19,7 @@ module lna_model(rfin, rfout, vss);
     parameter real gm = 25m from (0:inf);
     parameter real tau = 0;                        // first-order phase of gm
     parameter real a3 = 0;                         // 1/V^2, from the cubic of the transistors' power sweep
+    parameter real soft = 0 from [0:0.5];          // exponent of the saturating form, 0 for the plain cubic
     parameter real i_limit = 1 from (0:inf);       // A, from the transistors' input P1dB
 
     // OUTPUT
@@ -59,9 +60,13 @@ module lna_model(rfin, rfout, vss);
         I(gate, vss) <+ c_in * ddt(V(gate, vss));
 
         // TRANSCONDUCTANCE
-        // The cubic is held at its peak beyond it, so a compressing device never folds back.
+        // Where the transistors compress later than their cubic, v / (1 - a3 v^2 / soft)^soft keeps the cubic's
+        // a3 and saturates more slowly. Otherwise the cubic is held at its peak beyond it, so a compressing
+        // device never folds back.
         v = V(gate, vss);
-        if (a3 < 0) begin
+        if (a3 < 0 && soft > 0)
+            shaped = v / pow(1 - a3 * v * v / soft, soft);
+        else if (a3 < 0) begin
             v_peak = sqrt(-1 / (3 * a3));
             if (v > v_peak)
                 shaped = 2 * v_peak / 3;

@@ -118,9 +118,10 @@ def test_cubic_sets_a3_with_its_sign(sign):
     coefficient = sign / 10 ** (-3.0 / 10)
     cubic = compression.CubicFit(1 + 0j, complex(coefficient), -3.0, -3.0, -20.0, 8, 0.0)
     board = board_impedance([model.FREQUENCY])[0]
-    fitted, _ = model.large_signal(untilted, cubic, 100.0, board)
+    # A compressing cubic 0.14 dB short of the transistors' P1dB keeps its form and no limiter.
+    fitted, _ = model.large_signal(untilted, cubic, 100.0 if sign > 0 else -12.5, board)
     assert math.copysign(1, fitted["a3"]) == sign
-    assert fitted["i_limit"] == model.NO_LIMIT or sign > 0
+    assert (fitted["i_limit"] == model.NO_LIMIT and fitted["soft"] == 0) or sign > 0
 
     # at -30 dBm the model's gain must move by c P, 1/500 of the gain, down when compressing
     source = math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 1e-3)
@@ -146,6 +147,61 @@ def test_limiter_brings_p1db_down_to_the_transistors():
     assert cubic_only == pytest.approx(-3.0 + 10 * math.log10(1 - 10 ** (-1 / 20)), abs=0.1)
     assert fitted["i_limit"] < model.NO_LIMIT
     assert model.model_p1db_dbm(fitted, model.control_transfer(untilted, board)) == pytest.approx(-15.0, abs=0.01)
+
+
+def slower_case():
+    untilted = dict(KNOWN, tau=0.0)
+    cubic = compression.CubicFit(1 + 0j, -1 / 10 ** (-3.0 / 10), -3.0, -3.0, -20.0, 8, 0.0)
+    board = board_impedance([model.FREQUENCY])[0]
+    return untilted, cubic, board
+
+
+def test_saturating_form_keeps_the_cubic_at_small_amplitude():
+    # v (1 + c v^2)^-p = v - p c v^3 + p (p + 1) / 2 c^2 v^5, so the fundamental ratio is
+    # 1 + 3/4 a3 A^2 + 5/8 a5 A^4 with a3 = -p c and a5 = (p + 1) / (2 p) a3^2
+    parameters = dict(KNOWN, tau=0.0, a3=-2.0, soft=0.25, i_limit=model.NO_LIMIT)
+    a5 = (0.25 + 1) / 0.5 * 4.0
+    assert model.fundamental_ratio(0.05, parameters) == pytest.approx(1 - 0.75 * 2.0 * 0.0025 + 0.625 * a5 * 0.05 ** 4,
+                                                                     rel=2e-5)
+    assert model.fundamental_ratio(0.05, dict(parameters, soft=0.0)) == pytest.approx(1 - 0.75 * 2.0 * 0.0025,
+                                                                                    rel=1e-6)
+
+
+def test_saturating_form_never_folds_back():
+    voltage = np.linspace(0, 5, 1001)
+    for soft in (0.02, 0.15, 0.5):
+        assert np.all(np.diff(model.shaped(voltage, -2.0, soft)) > 0)
+
+
+@pytest.mark.parametrize("target", [-11.0, -10.4, -8.0])
+def test_saturating_form_brings_p1db_up_to_the_transistors(target):
+    # The cubic alone reaches 1 dB at -12.64 dBm; these transistors reach it 1.6 to 4.6 dB later.
+    untilted, cubic, board = slower_case()
+    fitted, cubic_only = model.large_signal(untilted, cubic, target, board)
+    assert cubic_only == pytest.approx(-12.64, abs=0.1)
+    assert model.SOFT_LEAST < fitted["soft"] < model.SOFT_MOST
+    assert fitted["i_limit"] == model.NO_LIMIT
+    assert model.model_p1db_dbm(fitted, model.control_transfer(untilted, board)) == pytest.approx(target, abs=0.01)
+
+
+def test_a_later_target_needs_a_softer_form():
+    untilted, cubic, board = slower_case()
+    near = model.large_signal(untilted, cubic, -11.0, board)[0]["soft"]
+    far = model.large_signal(untilted, cubic, -8.0, board)[0]["soft"]
+    assert near > far
+
+
+@pytest.mark.parametrize("target, soft", [(-12.3, 0.0), (-12.0, model.SOFT_MOST)])
+def test_a_near_target_takes_the_closer_of_the_cubic_and_the_softest_step(target, soft):
+    # The first step of the form lands 0.84 dB past the cubic, at about -11.80 dBm.
+    untilted, cubic, board = slower_case()
+    assert model.large_signal(untilted, cubic, target, board)[0]["soft"] == soft
+
+
+def test_a_target_beyond_the_form_fails():
+    untilted, cubic, board = slower_case()
+    with pytest.raises(compression.CompressionError, match="beyond the saturating form"):
+        model.large_signal(untilted, cubic, 20.0, board)
 
 
 # RECORDS

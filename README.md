@@ -49,7 +49,7 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of the chip from `rfin` to `rfout`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`). It holds the pad's shunt capacitance, a series R, L and C whose capacitor voltage drives the output current, a transconductance with a cubic term on that voltage and a first-order phase term, an output limiter, the output tank with its series loss and the capacitive tap, and two noise sources at `rfin` (a series voltage and a shunt current with their correlation). It is noiseless otherwise and uses continuous-time constructs only.
+`model/lna.va` is a Verilog-A model of the chip from `rfin` to `rfout`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`). It holds the pad's shunt capacitance, a series R, L and C whose capacitor voltage drives the output current, a transconductance with a cubic term on that voltage (or a saturating form with the same cubic term) and a first-order phase term, an output limiter, the output tank with its series loss and the capacitive tap, and two noise sources at `rfin` (a series voltage and a shunt current with their correlation). It is noiseless otherwise and uses continuous-time constructs only.
 
 The `model` bench (`impadine/model.py`) fits it at each corner to the transistors of that corner, with the three drawn cells extracted, and then runs it.
 
@@ -58,6 +58,7 @@ The `model` bench (`impadine/model.py`) fits it at each corner to the transistor
 | c_pad, r_in, l_in, c_in, gm, tau, r_out, l_out, r_l, c_out, c_series, c_shunt | S11, S21 and S22 from the 50 ohm source through the board network, 51 points over 1.9 to 2.4 GHz (least squares from six seeded starts) |
 | a3 | the cubic fitted to the complex gain of a single-tone transient sweep at 2.14 GHz through the board network (21 powers from -40 to -4 dBm, 1 dB apart from -27 to -20 dBm, fundamental by Fourier over whole settled cycles), taken only up to the last power within 0.1 dB of the lowest power's gain |
 | i_limit | the transistors' input P1dB from the same sweep, where they compress faster than the cubic alone, and out of the way elsewhere |
+| soft | the transistors' input P1dB, where they compress more slowly than the cubic alone: the cubic becomes v / (1 - a3 v^2 / soft)^soft, which keeps a3 and saturates later as soft falls (0 elsewhere) |
 | rn, gu, g_cor, b_cor | Fmin, Rn and Yopt of the pad shunt and the bare core at `rfin`, without the board network, from the noise-parameter functions of `impadine/noiseparams.py` |
 
 The cubic fit is refused when its worst misfit exceeds a tenth of the largest fitted deviation, or when the fit up to half its top power moves IIP3 by more than 0.5 dB, so a device that expands before it compresses can't report a flattering IIP3. The model's IIP3 and input P1dB come from its own transient sweep in ngspice, fitted the same way, and `gain_error_db` compares its S21 at 2.14 GHz behind the board network with the transistors'. Where the cubic is refused or the sweep never compresses by 1 dB, the bench prints its small-signal and noise figures alone, and the rows of the missing figures fail. Each run leaves `model.json` (figures, parameters and both sweeps) and `lna_fit.model` (the model card) in its folder.
@@ -78,7 +79,7 @@ The figures below come from `signoff run signoff/impadine.toml`, in which `lna_c
 | Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% (3.1%) | | | |
 | mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.234 (1.097) | 1.223 (1.082) | 1.230 (1.083) | 1.235 (1.103) |
 | Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 (14.14) dB | 11.52 (12.81) dB | 12.25 (13.57) dB | 14.39 (15.42) dB |
-| IIP3 from the model | -12 dBm min | model | -0.27 (-2.48) dBm | -0.53 (-2.63) dBm | -1.22 (-3.47) dBm | -0.88 (-2.82) dBm |
+| IIP3 from the model | -12 dBm min | model | -0.27 (-2.48) dBm | -0.43 (-2.63) dBm | -1.05 (-3.47) dBm | -0.88 (-2.82) dBm |
 | Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.126 (0.058) dB | 0.168 (0.053) dB | 0.157 (0.055) dB | 0.096 (0.076) dB |
 | Input P1dB from the model | stretch -20 dBm at tt | model | -9.83 (-12.21) dBm | | | |
 
@@ -98,7 +99,7 @@ The project's own rows, from the same run on the extracted cells:
 | mu, lowest over the grid of 50 board cases, 10 MHz to 30 GHz | 1.05 min | 1.154 | 1.173 | 1.166 | 1.099 |
 | mu, 10 MHz to 30 GHz, both returns at 0.75 nH, coupled by 0.3, Ld and Ls lumped | 1.0 min | 1.153 | 1.172 | 1.165 | 1.132 |
 | Rn of the whole input over Rn of the bare core | 1 max | 0.25 | 0.22 | 0.25 | 0.30 |
-| Model's input P1dB against the transistors' sweep | 1 dB max | 0.20 dB | 1.22 dB, missed | 2.26 dB, missed | 0.09 dB |
+| Model's input P1dB against the transistors' sweep | 1 dB max | 0.20 dB | 0.04 dB | 0.01 dB | 0.09 dB |
 | Model's noise figure against the noise bench | 0.1 dB max | 0.041 dB | 0.054 dB | 0.039 dB | 0.027 dB |
 | Largest peak gate-oxide voltage, 2 kV HBM positive at `rfin` against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V |
 | The same, negative against vdd | 5.0 V max | 10.11 V, missed | 10.31 V, missed | 10.18 V, missed | 6.74 V, missed |
@@ -108,7 +109,7 @@ The project's own rows, from the same run on the extracted cells:
 | The same, negative against `vss_out` | 5.0 V max | 8.06 V, missed | 9.14 V, missed | 9.05 V, missed | 3.91 V |
 | Largest reverse voltage on a pad diode over its card's breakdown voltage | 1 max | 1.03, missed | 1.15, missed | 1.15, missed | 0.64 |
 
-The previous HBM rows read M1's gate to source alone, beside a made-up clamp, and passed the negative zaps (2.89 and 3.62 V at worst). The worst oxide of the negative zaps against vdd and `vss_out` is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`. The model's P1dB row regressed with the merged core, because the transistors now compress more slowly than the model's cubic, which its limiter can't follow. It stands in `signoff/pending` too, with three forms of a fifth-order term that failed on the model's describing function.
+The previous HBM rows read M1's gate to source alone, beside a made-up clamp, and passed the negative zaps (2.89 and 3.62 V at worst). The worst oxide of the negative zaps against vdd and `vss_out` is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`.
 
 The noise-parameter script gives, at tt on the extracted cells, Fmin of the bare core of 1.08 dB with Rn of 40.3 ohm, and for the whole input Rn of 10.5 ohm and Zopt of 58 - j16 ohm (Lg 9.6 nH, before the pick). Its design mode picks Lg alone at 8.7 to 9.9 nH over the corners, and the sp bench at 9.0 to 9.6 nH put the best balance of S11 between slow_hot and fast_cold at 9.4 nH.
 
@@ -157,7 +158,7 @@ The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 th
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml` and `signoff/lna_padcap.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the missed HBM rows and the model's P1dB row listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml` and `signoff/lna_padcap.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the missed HBM rows listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
 
 Two commands do all the set-up on a fresh machine of this kind:
 

@@ -136,7 +136,7 @@ Each row below is a row of the specification, at every corner where it applies. 
 | Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% | | | |
 | mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.234 | 1.223 | 1.230 | 1.235 |
 | Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 dB | 11.52 dB | 12.25 dB | 14.39 dB |
-| IIP3 | -12 dBm min | model | -0.27 dBm | -0.53 dBm | -1.22 dBm | -0.88 dBm |
+| IIP3 | -12 dBm min | model | -0.27 dBm | -0.43 dBm | -1.05 dBm | -0.88 dBm |
 | Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.126 dB | 0.168 dB | 0.157 dB | 0.096 dB |
 | Input P1dB, stretch | -20 dBm min at tt | model | -9.83 dBm | | | |
 
@@ -144,13 +144,13 @@ These figures are from the `signoff run signoff/impadine.toml` of the merged cor
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and the model, whose limiter can only add compression, reaches 1 dB 1.22 and 2.26 dB earlier than they do, a listed miss on the cautious side.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.21 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 dB at -4 dBm.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| IIP3 | model | -0.27 dBm | -0.53 dBm | -1.22 dBm | -0.88 dBm |
+| IIP3 | model | -0.27 dBm | -0.43 dBm | -1.05 dBm | -0.88 dBm |
 | IIP3 of the cubic fitted to the transistors | extracted | -0.32 dBm | -0.58 dBm | -1.27 dBm | -0.70 dBm |
-| Input P1dB | model | -9.83 dBm | -10.15 dBm | -10.94 dBm | -11.01 dBm |
+| Input P1dB | model | -9.83 dBm | -8.97 dBm | -8.69 dBm | -11.01 dBm |
 | Input P1dB | extracted | -9.62 dBm | -8.93 dBm | -8.67 dBm | -10.92 dBm |
 | Noise figure at 2.14 GHz, in the board network | model | 1.53 dB | 2.17 dB | 1.37 dB | 0.99 dB |
 
@@ -185,8 +185,8 @@ The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB 
 | Corner | Amplifier noise figure, model | Amplifier noise figure, noise bench | Receiver noise figure | Receiver IIP3 |
 |---|---|---|---|---|
 | tt | 1.53 dB | 1.57 dB | 4.26 dB | -6.93 dBm |
-| slow_hot | 2.17 dB | 2.22 dB | 5.32 dB | -5.87 dBm |
-| slow_cold | 1.36 dB | 1.40 dB | 4.55 dB | -6.60 dBm |
+| slow_hot | 2.17 dB | 2.22 dB | 5.32 dB | -5.84 dBm |
+| slow_cold | 1.36 dB | 1.40 dB | 4.55 dB | -6.55 dBm |
 | fast_cold | 0.99 dB | 1.02 dB | 3.33 dB | -8.19 dBm |
 
 The cascade takes the model's noise figure, which reads 0.03 to 0.05 dB below the noise bench on the transistors of the same run.

@@ -5,8 +5,8 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 | Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
 | tt | 12.88 | 1.53 | 1.57 | -0.27 | 20.88 | 4.26 | -6.93 |
-| slow_hot | 11.37 | 2.17 | 2.22 | -0.53 | 19.37 | 5.32 | -5.87 |
-| slow_cold | 12.11 | 1.36 | 1.40 | -1.22 | 20.11 | 4.55 | -6.60 |
+| slow_hot | 11.37 | 2.17 | 2.22 | -0.43 | 19.37 | 5.32 | -5.84 |
+| slow_cold | 12.11 | 1.36 | 1.40 | -1.05 | 20.11 | 4.55 | -6.55 |
 | fast_cold | 14.29 | 0.99 | 1.02 | -0.88 | 22.29 | 3.33 | -8.19 |
 
 | Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |
