@@ -32,7 +32,7 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 
 ## Layout
 
-`lna_core`, `lna_bias` and `lna_padcap` are drawn by `layout/lna_core.tcl`, `layout/lna_bias.tcl` and `layout/lna_padcap.tcl` in Magic, with the kit's device generators for the transistors, resistors and capacitors and hand-drawn diode stripes (`make layout` writes `build/layout/`). Inductors and pads stay lumped models outside the cells.
+`lna_core`, `lna_bias` and `lna_padcap` are drawn by `layout/lna_core.tcl`, `layout/lna_bias.tcl` and `layout/lna_padcap.tcl` in Magic, with the kit's device generators for the resistors, the capacitors, the bias's transistors and the core's dummies, and hand-drawn merged stacks in the core and diode stripes in the pad network (`make layout` writes `build/layout/`). Inductors and pads stay lumped models outside the cells.
 
 | Cell | Size | Area | Wiring capacitance | Run |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 | `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
 | `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
-Every record was run again on the merged core. Every crossing meets every row (S11 is -13.46 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). On the merged core (`make coupling`), mu stays at 1.143 or more with another 180 fF between the grounds and at 1.077 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds now hold 1.090 and 1.057, because R_c2 damps the ground leads. Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.4 dB), where the negative zap against vdd still reads 5.83 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (8.45 to 10.69 V), with mu unchanged.
+Every record was run again on the merged core. Every crossing meets every row (S11 is -13.46 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). On the merged core (`make coupling`), mu stays at 1.143 or more with another 180 fF between the grounds and at 1.077 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds now hold 1.090 and 1.057, because R_c2 damps the ground leads. Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.4 dB), where the negative zap against vdd still reads 5.83 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (5.61 to 10.69 V), with mu unchanged.
 
 The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 through the fundamental and the third-order product at the lowest tone power, for each product. On the merged core it is -0.47 dBm at tt for the worse product (2.17 GHz) and -0.10 dBm for the other, and it moves 0.23 dB at half the time step. The model's IIP3 at tt, -0.27 dBm, lies 0.20 dB above it at the bench's step. The IM3 slopes are 3.00 to 3.06. The decks run at tight tolerances (reltol of 1e-4, vntol of 1e-8, chgtol of 1e-18), because ngspice's default ones leak charge onto the pad behind R_bias under drive. The run with both tones off holds the pad's DC to under a microvolt. The Friis budget gives a receiver noise figure of 5.32 dB at worst (slow_hot) against 9 dB and an IIP3 of -8.19 dBm at worst (fast_cold) against -16.9 dBm. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 

@@ -144,7 +144,7 @@ These figures are from the `signoff run signoff/impadine.toml` of the merged cor
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.21 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 dB at -4 dBm.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.21 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 to 1.1 dB at -4 dBm.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
