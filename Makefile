@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
 CONFIG := signoff/impadine.toml
 
-.PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off esd-size pair-size well-resistance down-diode-ground datasheet budget two-tone test clean
+.PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off clamp-ramp esd-size pair-size well-resistance down-diode-ground datasheet budget two-tone test clean
 
 all: setup netlists model extract typical
 
@@ -199,6 +199,16 @@ down-diode-ground: netlists extract
 	  --title "Written by make down-diode-ground from signoff sim records/pad_network.toml sp esd, lna_padcap's schematic with the down diode's anode on vss (vss_in, as built) and on sub (vss_out)." \
 	  --values "anode on vss_in" build/signoff/down_diode_vss/spec/values.csv \
 	  --values "anode on vss_out" build/signoff/down_diode_sub/spec/values.csv > records/down_diode_ground.md
+
+# The kit's clamp alone on supply ramps of 0.1 to 5 us at every corner, for the ramp that the datasheet asks.
+CLAMP_RAMPS := 100n,1u,3u,5u
+
+clamp-ramp:
+	rm -f build/signoff/clamp_ramp.sim.clamp_ramp/spec/values.csv
+	signoff sim records/clamp_ramp.toml clamp_ramp --samples 0 --at t_ramp=$(CLAMP_RAMPS) || [ $$? = 1 ]
+	python3 -m impadine.records records/clamp_ramp.toml ramp_peak \
+	  --title "Written by make clamp-ramp from signoff sim records/clamp_ramp.toml clamp_ramp --samples 0 --at t_ramp=$(CLAMP_RAMPS)." \
+	  --values - build/signoff/clamp_ramp.sim.clamp_ramp/spec/values.csv > records/clamp_ramp.md
 
 enable-off: netlists extract
 	rm -f build/signoff/enable_off.sim.enable_off/spec/values.csv

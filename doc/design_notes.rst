@@ -314,6 +314,16 @@ The sp bench first took the peak of abs(Z) at vdd up to 10 GHz, where it is only
 (25 ohm at 10 GHz at every corner), so it could never show the lead resonance. It now reads up to 2.11 GHz
 and finds the damped resonance: 5.2 ohm at 0.61 GHz at tt, 4.6 to 6.2 ohm at the other corners.
 
+The first grid of ground returns held its coupling values in a vector, and the ``destroy`` that clears each
+case's sweep removed it with the sweep's plot, so every run stopped at the second case with "no such
+variable". The grid now loops over shell variables.
+
+The HBM bench's raw files hold every internal node of every MOS card, about 25 MB a zap. The post script keeps
+only the nets that it reads (``hbm_waveforms.npz``) and deletes the raw files after a good read.
+
+The first HBM zaps ran 60 ns. M1's gate to d1 peaked at 94 ns in the negative zap against vdd at slow_cold
+(10.57 V against 10.54 V at 60 ns), so the zaps run 300 ns, and 600 ns gave the same figures at every corner.
+
 Model
 -----
 

@@ -111,7 +111,7 @@ The project's own rows, from the same run on the extracted cells:
 
 The previous HBM rows read M1's gate to source alone, beside a made-up clamp, and passed the negative zaps (2.89 and 3.62 V at worst). The worst oxide of the negative zaps against vdd and `vss_out` is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`.
 
-The noise-parameter script gives, at tt on the extracted cells, Fmin of the bare core of 1.08 dB with Rn of 40.3 ohm, and for the whole input Rn of 10.5 ohm and Zopt of 58 - j16 ohm (Lg 9.6 nH, before the pick). Its design mode picks Lg alone at 8.7 to 9.9 nH over the corners, and the sp bench at 9.0 to 9.6 nH put the best balance of S11 between slow_hot and fast_cold at 9.4 nH.
+The noise-parameter script gives, at tt on the extracted cells, Fmin of the bare core of 1.08 dB with Rn of 40.3 ohm, and for the whole input Rn of 10.5 ohm and Zopt of 58 - j16 ohm (`signoff sim signoff/impadine.toml noiseparams noise --samples 0` with Lg at 9.6 nH, before the pick). Its design mode on those runs (`python3 -m impadine.noiseparams --design`) picks Lg alone at 8.7 to 9.9 nH over the corners, and the sp bench at 9.0 to 9.6 nH (`signoff sim signoff/impadine.toml sp noise --samples 0 --at lg_value=9n,9.2n,9.4n`, extracted) put the best balance of S11 between slow_hot and fast_cold at 9.4 nH.
 
 ## Records
 
@@ -123,6 +123,7 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 | `make coupling` | sp at every corner with more coupling between the grounds (another 180 fF between them and 60 fF to vdd, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring), with 100, 10 and 1 ohm across them, and with 1 nH ground leads (`records/coupling.toml`) | `records/coupling.md` |
 | `make esd-size` | esd, sp and noise at tt with every diode of the pad network's schematic scaled from a quarter to four times (`records/pad_network.toml`, `impadine/esdscale.py`) | `records/esd_size.md` |
 | `make pair-size` | esd at tt and sp at fast_cold with the ground pair of the pad network's schematic alone scaled from one to sixteen times (`records/pad_network.toml`) | `records/pair_size.md` |
+| `make clamp-ramp` | the kit's clamp alone on supply ramps of 0.1 to 5 us through the board's supply lead at every corner (`records/clamp_ramp.toml`, `benches/clamp_ramp.sp`) | `records/clamp_ramp.md` |
 | `make well-resistance` | esd at every corner with the low-injection resistance of the well between each diode stripe and its taps added to the pad network's diodes, beside the diodes as built | `records/well_resistance.md` |
 | `make ground-returns` | sp at fast_cold over the square of ground returns, each from 0.1 to 0.75 nH in 0.1 nH steps, uncoupled and coupled by 0.3 (`records/ground_returns.toml`) | `records/ground_returns.md` |
 | `make down-diode-ground` | sp and esd at every corner with the down diode's anode on `vss_in`, as built, and in the substrate on `vss_out` (`records/pad_network.toml`) | `records/down_diode_ground.md` |
@@ -131,7 +132,7 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 | `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
 | `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
-Every record was run again on the merged core. Every crossing meets every row (S11 is -13.46 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). On the merged core (`make coupling`), mu stays at 1.143 or more with another 180 fF between the grounds and at 1.077 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds now hold 1.090 and 1.057, because R_c2 damps the ground leads. Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.4 dB), where the negative zap against vdd still reads 5.83 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (5.61 to 10.69 V), with mu unchanged.
+Every record was run again on the merged core, with the drawn cells extracted, except where a record scales the pad network's schematic (esd-size, pair-size, well-resistance, down-diode-ground), as its table says. Every crossing meets every row (S11 is -13.46 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). On the merged core (`make coupling`), mu stays at 1.143 or more with another 180 fF between the grounds and at 1.077 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds now hold 1.090 and 1.057, because R_c2 damps the ground leads. Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.4 dB), where the negative zap against vdd still reads 5.83 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (5.61 to 10.69 V), with mu unchanged.
 
 The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 through the fundamental and the third-order product at the lowest tone power, for each product. On the merged core it is -0.47 dBm at tt for the worse product (2.17 GHz) and -0.10 dBm for the other, and it moves 0.23 dB at half the time step. The model's IIP3 at tt, -0.27 dBm, lies 0.20 dB above it at the bench's step. The IM3 slopes are 3.00 to 3.06. The decks run at tight tolerances (reltol of 1e-4, vntol of 1e-8, chgtol of 1e-18), because ngspice's default ones leak charge onto the pad behind R_bias under drive. The run with both tones off holds the pad's DC to under a microvolt. The Friis budget gives a receiver noise figure of 5.32 dB at worst (slow_hot) against 9 dB and an IIP3 of -8.19 dBm at worst (fast_cold) against -16.9 dBm. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 

@@ -18,7 +18,7 @@ The IP is the SPICE subcircuit `lna` with seven ports, one bond pad each. The pa
 | `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias, the core's p-well and the cascode gate bypass | own ground lead of 0.1 to 0.75 nH |
 | `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of 0.1 to 0.75 nH |
 
-Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 5 us or slower. Through the board's supply lead the clamp drew 0.35 to 0.56 A on a 100 ns ramp, still 93 mA at slow_hot on a 3 us ramp, and 57 uA or less at 5 us (a scratch deck of the clamp alone at the four corners).
+Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 5 us or slower. Through the board's supply lead the clamp drew 0.35 to 0.56 A on a 100 ns ramp, still 93 mA at slow_hot on a 3 us ramp, and 57 uA or less at 5 us (`make clamp-ramp`, `records/clamp_ramp.md`, the kit's clamp alone at the four corners).
 
 ## Operating conditions
 
