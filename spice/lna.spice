@@ -28,7 +28,7 @@ ls s ls_loss {ls_value}
 rls ls_loss vss_in {6.2831853*f_center*ls_value/q_onchip}
 ld vdd ld_loss {ld_value}
 rld ld_loss d {6.2831853*f_center*ld_value/q_onchip}
-xout d rfout vss_out lna_outmatch
+xout d rfout vdd vss_out lna_outmatch
 * output pad, drawn as the input one
 c_out_pad rfout vss_out {75f*pad_scale}
 .ends

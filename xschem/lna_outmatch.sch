@@ -8,7 +8,8 @@ T {CAPACITIVE TAP} -200 -300 0 0 0.5 0.5 {}
 T {C1 in series with C2 steps the 50 ohm load up to the tank's own loss resistance} -200 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -180 0 0 {name=p1 lab=d}
 C {iopin.sym} -160 -140 0 0 {name=p2 lab=out}
-C {iopin.sym} -160 -100 0 0 {name=p3 lab=vss}
+C {iopin.sym} -160 -100 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -160 -60 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
 W=24
 L=24
@@ -19,12 +20,12 @@ T {1.17 pF: with C2 and the drain, resonates Ld at 2.14 GHz} 30 -40 0 0 0.25 0.2
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=d}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2
-W=29
-L=29
+W=28
+L=28
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.70 pF, plus the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm.
+T {1.59 pF, plus the pad diodes and the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm.
 Above the band it ties rfout to vss_out, which keeps mu up near the ground-lead resonance} 30 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=c2_return}
@@ -52,3 +53,25 @@ couple the output back to the input} 630 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 600 170 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 600 230 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/diode.sym} 0 400 0 0 {name=D_down
+model=diode_pw2nd_05v5
+area=36
+perim=163.6
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
+rs_int="'36*(sw_rcn/232 + 3.16*sw_rcn/870 + sw_rdn*0.07/80)'"}
+T {OUTPUT PAD ESD} -200 330 0 0 0.4 0.4 {}
+T {4 stripes of 0.45 by 20 um in the substrate, which is vss: 55 fF at 0 V. Drawn as the input's, so the
+same rs_int. The zaps at rfout carry the full 1.33 A on one diode's forward path, as at rfin} 30 360 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 370 0 0 {name=l10 lab=out}
+C {lab_pin.sym} 0 430 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=D_up
+model=diode_pd2nw_05v5
+area=50.4
+perim=165.04
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
+rs_int="'50.4*(3.16*sw_rcn/464 + sw_rcn/870 + sw_rdp*0.03/80)'"}
+T {4 stripes of 0.63 by 20 um with two contact columns in a vdd n-well: 35 fF at 1.8 V reverse} 30 560 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 570 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 0 630 0 0 {name=l13 lab=out}

@@ -15,6 +15,9 @@ T {d} -55 -16.0 0 0 0.2 0.2 {}
 B 5 77.5 -12.5 82.5 -7.5 {name=out dir=inout}
 L 4 80 -10.0 60 -10.0 {}
 T {out} 55 -16.0 0 1 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
+L 4 -80 10.0 -60 10.0 {}
+T {vdd} -55 4.0 0 0 0.2 0.2 {}
 B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
 L 4 80 10.0 60 10.0 {}
 T {vss} 55 4.0 0 1 0.2 0.2 {}

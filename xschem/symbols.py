@@ -4,7 +4,7 @@ CELLS = {
     "lna_core": {"left": ["g", "s", "vss_in"], "right": ["d", "vdd", "vss_out"], "order": ["g", "s", "d", "vdd", "vss_in", "vss_out"]},
     "lna_bias": {"left": ["iref", "en", "vdd"], "right": ["vg", "vss", "sub"], "order": ["iref", "en", "vg", "vdd", "vss", "sub"]},
     "lna_padcap": {"left": ["pad", "vdd"], "right": ["vss", "sub"], "order": ["pad", "vdd", "vss", "sub"]},
-    "lna_outmatch": {"left": ["d"], "right": ["out", "vss"], "order": ["d", "out", "vss"]},
+    "lna_outmatch": {"left": ["d", "vdd"], "right": ["out", "vss"], "order": ["d", "out", "vdd", "vss"]},
 }
 
 
