@@ -1,11 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := lna_core lna_bias lna_padcap lna_outmatch
-DRAWN := lna_core lna_bias lna_padcap
+DRAWN := lna_core lna_bias lna_padcap lna_outmatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/subckt/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice
+EXTRACTED := build/extracted/lna_core.heads.spice build/extracted/lna_bias.spice build/extracted/lna_padcap.rs.spice \
+  build/extracted/lna_outmatch.rs.spice
 CONFIG := signoff/impadine.toml
 
 .PHONY: all setup netlists model layout extract typical crossings coupling ground-returns enable-off clamp-ramp esd-size pair-size well-resistance down-diode-ground datasheet budget two-tone test clean
@@ -43,6 +44,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	@test -s $@
 
+build/layout/lna_padcap.gds build/layout/lna_outmatch.gds: layout/stripes.tcl
+
 # Each drawn cell's configuration simulates the other drawn cell as its extracted netlist.
 extract: $(EXTRACTED)
 
@@ -67,6 +70,15 @@ build/extracted/lna_padcap.spice: build/layout/lna_padcap.gds build/netlist/lna_
 
 # The extracted diodes have area and perimeter alone, so the schematic's rs_int goes onto them.
 build/extracted/%.rs.spice: build/extracted/%.spice build/netlist/%.spice
+	python3 -m impadine.diodes $^ $@
+
+# lna_outmatch's configuration simulates the netlist with both the heads of R_c2 and the diodes' series
+# resistance, so Magic's own extraction is asked for without it.
+build/extracted/lna_outmatch.spice: build/layout/lna_outmatch.gds build/netlist/lna_outmatch.spice
+	signoff extract -D simulated= signoff/lna_outmatch.toml lna_outmatch
+	@test -s $@
+
+build/extracted/lna_outmatch.rs.spice: build/extracted/lna_outmatch.heads.spice build/netlist/lna_outmatch.spice
 	python3 -m impadine.diodes $^ $@
 
 typical: netlists model extract
