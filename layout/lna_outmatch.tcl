@@ -15,8 +15,10 @@ proc draw {cell device parameters} {
 # DEVICES
 # The kit has no generator for a 4 um res_high_po, so R_leak is drawn by the 5.73 um one at w 4, and
 # Magic extracts it as the plain res_high_po of the schematic.
-draw lna_outmatch_c1 sky130_fd_pr__cap_mim_m3_1 {w 24 l 24}
-draw lna_outmatch_c2 sky130_fd_pr__cap_mim_m3_1 {w 28 l 28}
+set c1_side 23.5
+set c2_side 28
+draw lna_outmatch_c1 sky130_fd_pr__cap_mim_m3_1 [list w $c1_side l $c1_side]
+draw lna_outmatch_c2 sky130_fd_pr__cap_mim_m3_1 [list w $c2_side l $c2_side]
 draw lna_outmatch_rc2 sky130_fd_pr__res_generic_po {w 40 l 1 guard 0}
 draw lna_outmatch_rleak sky130_fd_pr__res_high_po_5p73 {w 4 l 4 guard 0}
 
@@ -108,15 +110,17 @@ rect via2 [+ $spine_left 0.1] [- $plate_bottom 0.9] [- $spine_right 0.1] [- $pla
 # CAPACITORS
 # C1's bottom plate is out. Its contact strip on metal4 at the right joins C2's top plate across the
 # gap, which keeps C2's MIM 1.34 um from C1's bottom plate (capm.11).
-set c1_x [+ 1.0 12.93]
-set c1_y [+ $plate_bottom 12.2]
-set c2_left [+ $c1_x 12.93 1.2]
-set c2_x [+ $c2_left 14.93]
-set c2_y [+ $plate_bottom 14.2]
-set c2_right [+ $c2_x 14.93]
+set c1_half [/ $c1_side 2.0]
+set c2_half [/ $c2_side 2.0]
+set c1_x [+ 1.0 $c1_half 0.93]
+set c1_y [+ $plate_bottom $c1_half 0.2]
+set c2_left [+ $c1_x $c1_half 0.93 1.2]
+set c2_x [+ $c2_left $c2_half 0.93]
+set c2_y [+ $plate_bottom $c2_half 0.2]
+set c2_right [+ $c2_x $c2_half 0.93]
 place lna_outmatch_c1 $c1_x $c1_y
 place lna_outmatch_c2 $c2_x $c2_y
-rect m4 [+ $c1_x 12.43] [- $c2_y 13.8] [+ $c2_left 0.85] [+ $c1_y 12.14]
+rect m4 [+ $c1_x $c1_half 0.43] [- $c2_y $c2_half -0.2] [+ $c2_left 0.85] [+ $c1_y $c1_half 0.14]
 
 # RESISTORS
 # R_c2 stands beside C2, with C2's bottom plate carried on metal3 over its left head
@@ -144,7 +148,7 @@ rect via1 [- $rleak_x 1.88] [+ $y0 0.1] [+ $rleak_x 1.88] [- $y1 0.1]
 set ring_left 0.0
 set ring_bottom [- [lindex $bus_bottom 0] 0.66]
 set ring_right [+ $rc2_x 2.67 0.715]
-set ring_top [+ $c2_y 14.2 0.6]
+set ring_top [max [+ $c2_y $c2_half 0.8] [+ $rc2_y 19.98 0.62]]
 tap_path psd psc [list $ring_left $ring_bottom $ring_right $ring_bottom $ring_right $ring_top $ring_left $ring_top $ring_left $ring_bottom]
 
 foreach bus [list $bus_bottom $bus_top] {
@@ -155,9 +159,10 @@ rect m1 [- $rleak_x 0.85] $ring_bottom [+ $rleak_x 0.85] [- $rleak_y 2.5]
 
 # PORTS
 # C1's top plate belongs to its own cell, so d's label gets metal4 of the top cell under it
-rect m4 [+ $c1_x -11.5] [- $c1_y 1.0] [+ $c1_x -10.5] [+ $c1_y 1.0]
-pin d m4 [+ $c1_x -11.5] [- $c1_y 1.0] [+ $c1_x -10.5] [+ $c1_y 1.0]
-pin out m4 [+ $c1_x 12.5] [- $c1_y 1.0] [+ $c1_x 13.5] [+ $c1_y 1.0]
+set d_left [- $c1_x $c1_half -0.5]
+rect m4 $d_left [- $c1_y 1.0] [+ $d_left 1.0] [+ $c1_y 1.0]
+pin d m4 $d_left [- $c1_y 1.0] [+ $d_left 1.0] [+ $c1_y 1.0]
+pin out m4 [+ $c1_x $c1_half 0.5] [- $c1_y 1.0] [+ $c1_x $c1_half 1.5] [+ $c1_y 1.0]
 foreach net {vdd vss} {
     set ends [dict get $spans $net]
     pin $net m2 [+ [min {*}$ends] 0.1] [lindex $bus_bottom 0] [- [max {*}$ends] 0.1] [lindex $bus_bottom 1]

@@ -11,8 +11,8 @@ C {iopin.sym} -160 -140 0 0 {name=p2 lab=out}
 C {iopin.sym} -160 -100 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -160 -60 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
-W=24
-L=24
+W=23.5
+L=23.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
