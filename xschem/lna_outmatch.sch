@@ -16,7 +16,8 @@ L=23.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.17 pF: with C2 and the drain, resonates Ld at 2.14 GHz} 30 -40 0 0 0.25 0.25 {}
+T {1.12 pF: with C2 and the drain, resonates Ld at 2.14 GHz. The extraction also counts metal4 over
+metal3 across both MIMs, 4.6% more, which puts the extracted peak at 2.115 GHz at tt} 30 -40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=d}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2
