@@ -13,7 +13,12 @@ RECORD = "hbm_oxides.csv"
 WAVEFORMS = "hbm_waveforms.npz"
 RAW = re.compile(r"hbm_(\w+)\.raw")
 DUT = "xlna"
-PAD_CELL = "lna_padcap"
+PAD_CELLS = ("lna_padcap", "lna_outmatch")
+# The zaps in the bench's order, each with its zapped pad, and the figure of each pad's worst pad diode. The
+# rfin zaps and their ratio keep the names they had before rfout was zapped.
+ZAPS = {f"{prefix}{sign}_{reference}": pad for pad, prefix in (("rfin", ""), ("rfout", "rfout_"))
+        for reference in ("vdd", "vss_in", "vss_out") for sign in ("positive", "negative")}
+RATIOS = {"rfin": "diode_reverse_ratio", "rfout": "diode_reverse_ratio_rfout"}
 GROUND = {"0", "gnd"}
 
 MOS = re.compile(r"(?i)sky130_fd_pr__(special_|esd_)?[np]fet_\w+")
@@ -117,16 +122,17 @@ def parse_netlist(lines):
                 nodes, cell = nodes[:4], "mos:" + cell
             instance = (keyword, nodes, cell)
             (cells[current][1] if current else top).append(instance)
-        elif keyword[0] == "d" and current == PAD_CELL:
-            raise HbmError(f"{words[0]} in {PAD_CELL} is a primitive diode with no kit card")
+        elif keyword[0] == "d" and current in PAD_CELLS:
+            raise HbmError(f"{words[0]} in {current} is a primitive diode with no kit card")
     if current is not None:
         raise HbmError(f"subcircuit {current} has no .ends")
     return cells, top, nets
 
 
 def flatten(cells, top, nets):
-    """[(path, nodes, cell, cells above)] of every kit device, nodes named as ngspice names them."""
-    devices = []
+    """[(path, nodes, cell, cells above)] of every kit device, nodes named as ngspice names them, and
+    {path: cell} of every subcircuit instance."""
+    devices, placed = [], {}
 
     def walk(instances, prefix, mapping, above):
         for name, nodes, cell in instances:
@@ -139,23 +145,31 @@ def flatten(cells, top, nets):
                 ports, inner = cells[cell]
                 if len(ports) != len(where):
                     raise HbmError(f"{'.'.join(path)} has {len(where)} nodes for the {len(ports)} ports of {cell}")
+                placed[".".join(path)] = cell
                 walk(inner, path, dict(zip(ports, where)), above + (cell,))
             else:
                 raise HbmError(f"{'.'.join(path)} is an instance of {cell}, which the netlist does not define")
 
     walk(top, (), {}, ())
-    return devices
+    return devices, placed
 
 
-def devices_under(devices, dut):
-    mos = [(path, nodes, cell) for path, nodes, cell, _ in devices
-           if path.startswith(dut + ".") and (MOS.fullmatch(cell) or path.split(".")[-1].startswith("m"))]
-    diodes = [(path, nodes, cell) for path, nodes, cell, above in devices
-              if PAD_CELL in above and DIODE.fullmatch(cell)]
+def devices_under(devices, placed, dut):
+    """The MOS under dut, and the kit diodes of every pad cell under it."""
+    inside = [(path, nodes, cell, above) for path, nodes, cell, above in devices if path.startswith(dut + ".")]
+    mos = [(path, nodes, cell) for path, nodes, cell, _ in inside
+           if MOS.fullmatch(cell) or path.split(".")[-1].startswith("m")]
     if not mos:
         raise HbmError(f"no MOS under {dut}")
-    if not diodes:
-        raise HbmError(f"no kit diode in {PAD_CELL}")
+    diodes = []
+    for pad_cell in PAD_CELLS:
+        if not any(path.startswith(dut + ".") and cell == pad_cell for path, cell in placed.items()):
+            raise HbmError(f"no instance of {pad_cell} under {dut}")
+        found = [(path, nodes, cell) for path, nodes, cell, above in inside
+                 if pad_cell in above and DIODE.fullmatch(cell)]
+        if not found:
+            raise HbmError(f"no kit diode in {pad_cell}")
+        diodes += found
     if any(len(nodes) != 4 for _, nodes, _ in mos) or any(len(nodes) != 2 for _, nodes, _ in diodes):
         raise HbmError("a MOS without four terminals or a diode without two")
     return mos, diodes
@@ -397,12 +411,17 @@ def run(folder, kit_root):
     folder = Path(folder)
     kit_files = []
     lines = read_lines(folder / DECK, kit_root, kit_files)
-    mos, diodes = devices_under(flatten(*parse_netlist(lines)), DUT)
+    mos, diodes = devices_under(*flatten(*parse_netlist(lines)), DUT)
     parameters, subcircuits = read_kit(lines, kit_files)
     cards = {cell: breakdown(cell.lower(), parameters, subcircuits) for _, _, cell in diodes}
-    zaps = sorted(RAW.fullmatch(path.name)[1] for path in folder.iterdir() if RAW.fullmatch(path.name))
-    if not zaps:
+    found = {RAW.fullmatch(path.name)[1] for path in folder.iterdir() if RAW.fullmatch(path.name)}
+    if not found:
         raise HbmError(f"no hbm_<zap>.raw in {folder}")
+    if found != set(ZAPS):
+        missing, unknown = [zap for zap in ZAPS if zap not in found], sorted(found - set(ZAPS))
+        raise HbmError(f"{folder} lacks the raw files of {', '.join(missing) or 'no zap'}"
+                       f" and holds those of {', '.join(unknown) or 'no other'}")
+    zaps = list(ZAPS)
 
     results, kept = {}, {}
     nets = {node for _, nodes, _ in mos + diodes for node in nodes if node not in GROUND}
@@ -411,6 +430,13 @@ def run(folder, kit_root):
         vectors = read_raw(folder / source)
         results[zap] = oxides(vectors, mos, source), reverse(vectors, diodes, cards, source)
         kept |= {f"{zap}/{name}": vectors[name] for name in ["time"] + [f"v({net})" for net in sorted(nets)]}
+
+    # A transient that stopped early still writes its raw file, so every zap must reach the same end.
+    ends = {zap: float(kept[f"{zap}/time"][-1]) for zap in zaps}
+    latest = max(ends.values())
+    for zap, end in ends.items():
+        if end < latest * (1 - 1e-9):
+            raise HbmError(f"hbm_{zap}.raw ends at {end * 1e9:.4g} ns, before the {latest * 1e9:.4g} ns of another zap")
 
     # Each raw file holds every inner node of every MOS card (tens of megabytes a zap), so only the nets
     # read here are kept, and the raw files go once every zap has been read.
@@ -431,7 +457,11 @@ def report(results, device_count, cards):
                   f"worst pad diode in {zap}: {ratio[3]} ({ratio[4]}, bv {ratio[2]:.4g} V)"]
         record += [f"{zap},{peak:.6g},{path},{cell},{pair},{gate},{other}"
                    for peak, path, cell, pair, gate, other in peaks]
-    lines.append(f"diode_reverse_ratio = {max(entry[1][0][0] for entry in results.values()):.5g}")
+    for pad, figure in RATIOS.items():
+        zap = max((zap for zap in results if ZAPS[zap] == pad), key=lambda zap: results[zap][1][0][0])
+        ratio = results[zap][1][0]
+        lines += [f"{figure} = {ratio[0]:.5g}",
+                  f"worst pad diode of the {pad} zaps: {ratio[3]} ({ratio[4]}, bv {ratio[2]:.4g} V) in {zap}"]
     lines.append(f"oxides read on {device_count} MOS, breakdown "
                  + ", ".join(f"{cell} {value:.4g} V" for cell, value in sorted(cards.items())))
     return lines, "\n".join(record) + "\n"
