@@ -136,7 +136,7 @@ ground-returns: netlists extract
 # S-parameters at 2.14 GHz and the supply current with en held low, at every corner, for the datasheet.
 # Every diode of lna_padcap's schematic scaled, from a quarter to four times the drawn size, at tt.
 ESD_SCALES := 0.25 0.5 1 2 4
-ESD_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown,s11,s21,nf
+ESD_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown,esd_rfout_positive_vss_in,esd_rfout_diode_breakdown,s11,s21,nf
 
 esd-size: netlists extract
 	@mkdir -p build/records/esd_size
@@ -153,7 +153,7 @@ esd-size: netlists extract
 # The ground pair of lna_padcap's schematic alone scaled: every zap at tt, and mu over the sp bench's grid
 # of ground returns at fast_cold.
 PAIR_SCALES := 1 2 4 6 8 16
-PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown
+PAIR_ROWS := esd_positive_vdd,esd_negative_vdd,esd_positive_vss_in,esd_negative_vss_in,esd_positive_vss_out,esd_negative_vss_out,esd_diode_breakdown,esd_rfout_positive_vss_in,esd_rfout_diode_breakdown
 PAIR_GROUND_ROWS := esd_vdd_vss_in_positive_vdd,esd_vdd_vss_in_negative_vdd,esd_vdd_vss_in_positive_vss_in,esd_vdd_vss_in_negative_vss_in,esd_vdd_vss_in_positive_vss_out,esd_vdd_vss_in_negative_vss_out
 
 pair-size: netlists extract
