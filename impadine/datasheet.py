@@ -12,7 +12,7 @@ from impadine import tone
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 BAND = (2.11e9, 2.17e9)
 PLOTS = ("sp", "noise", "compression", "two_tone", "layout")
-CELLS = ("lna_core", "lna_bias", "lna_padcap")
+CELLS = ("lna_core", "lna_bias", "lna_padcap", "lna_outmatch")
 
 SP_FILE = "curves_sp.dat"
 SP_COLUMNS = ("s11_db", "s21_db", "s12_db", "s22_db")
@@ -389,7 +389,7 @@ def main(arguments=None):
     corners = [corner for corner in options.corners.split(",") if corner]
     model_corners = [corner for corner in options.model_corners.split(",") if corner]
     out = Path(options.out)
-    extracted = "lna_core, lna_bias and lna_padcap extracted, lna_outmatch schematic"
+    extracted = "lna_core, lna_bias, lna_padcap and lna_outmatch extracted"
     try:
         if unknown or not plots:
             raise DatasheetError(f"unknown plot {', '.join(unknown)}" if unknown else "no plot asked for")

@@ -228,8 +228,8 @@ def test_every_plot_is_made_from_the_cases(tmp_path, capsys):
     datasheet.main(["--out", str(out), "--sp", str(sp), "--noise", str(noise), "--model", str(MODEL_CASE),
                     "--two-tone", str(TWO_TONE_CASE), "--layout", str(layout)])
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["compression.png", "lna_bias.png", "lna_core.png", "lna_padcap.png", "noise_figure.png",
-                     "s_parameters.png", "two_tone.png"]
+    assert names == ["compression.png", "lna_bias.png", "lna_core.png", "lna_outmatch.png", "lna_padcap.png",
+                     "noise_figure.png", "s_parameters.png", "two_tone.png"]
     assert all(0 < (out / name).stat().st_size < 150_000 for name in names)
     assert "tt: S21 lowest in band 15.71 dB at 2.170 GHz" in capsys.readouterr().out
 
