@@ -46,13 +46,12 @@ set filetype=binary
 
 * N+ DIODE SIDEWALL CHARGE
 * ngspice 45 continues a diode's sidewall charge above fcs*php from the bottom junction's F1, so the kit's n+
-* to p-well card (pb 0.729 V, php 0.2 V) steps by about 0.5 fC per stripe at 0.1 V forward. A pad or ground
-* that drifts slowly through that point has no solution there, and the transient stops with 'timestep too
-* small' or crawls (rfin in the positive zaps at rfout against vdd and vss_in, rfout in the negative zap at
-* rfin against vss_out at slow_hot). Every instance of that card therefore gets php and tphp scaled by the
-* bottom's F1 over the sidewall's (1.1486), so that the two charges meet at every temperature. Its
-* capacitance moves by under 0.05%, because mjsw is 0.0009. The instances are found by pb and php in the
-* expanded listing, whatever the cells name them.
+* to p-well card (pb 0.729 V, php 0.2 V) steps by about 0.5 fC per stripe at 0.1 V forward. A pad that drifts
+* slowly through that point has no solution there, and the transient stopped with 'timestep too small' on
+* rfin in the positive zaps at rfout against vdd and vss_in. Every instance of that card therefore gets php
+* and tphp scaled by the bottom's F1 over the sidewall's (1.1486), so that the two charges meet at every
+* temperature. Its capacitance moves by under 0.05%, because mjsw is 0.0009. The instances are found by pb
+* and php in the expanded listing, whatever the cells name them.
 listing expand > listing.txt
 set n_plus_cards = ( `grep ' pb=0[.]729 .* php=0[.]2 ' listing.txt | grep -o 'model [^ ]*' | cut -c7-` )
 echo "n_plus_cards = $#n_plus_cards"

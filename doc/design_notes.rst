@@ -280,6 +280,52 @@ reads 12 to 29 V (``make well-resistance``, ``records/well_resistance.md``). The
 flooded by the zap's carriers and leave them out, which is the one assumption that all the ESD figures rest
 on.
 
+Output tap and its ESD
+----------------------
+
+``lna_outmatch`` now carries the output pad's two diodes, drawn as the input's (four n+ stripes in the
+substrate on ``vss_out`` and four p+ stripes in a vdd n-well, each 1 um from its taps), and is drawn itself.
+C2 went from 29 to 28 um to give back the diodes' capacitance (55 fF and 35 fF at the output's 0 V, from a
+one-diode deck outside the project).
+
+* Drawn with C1 at 24 um, the gain peaked at 2.095 GHz at tt against 2.12 GHz on the schematic. The kit's
+  Magic technology counts metal4 over metal3 across both MIMs (47 fF across C1 and 64 fF across C2), and a
+  scratch netlist without that overlap put the peak back at 2.115 GHz. The sp bench at tt on the drawn cell
+  (scratch runs, C1 and C2 sides in um) gave:
+
+  ======  ======  =========  ===========  ===========  ======
+  C1      C2      peak, GHz  S21 min, dB  S22 max, dB  S11
+  ======  ======  =========  ===========  ===========  ======
+  24      28      2.095      12.93        -12.2        -15.8
+  23.5    28      2.115      13.00        -10.9        -15.3
+  23      28.5    2.130      13.01        -9.6         -14.7
+  23      27      2.135      13.14        -9.8         -14.8
+  ======  ======  =========  ===========  ===========  ======
+
+  At 23 and 27 um S22 rose to -7.5 dB at fast_cold (-8.3 dB at 23.5 and 28 um), and the worst S11 over the
+  corners to -12.9 dB, so we took 23.5 and 28 um, which puts the peak about 20 MHz below the band's centre
+  as extracted and near it without the overlap.
+* Lg was picked again on the four drawn cells. The design mode's Lg-only picks are 9.17 nH at tt, 8.69 at
+  slow_hot, 8.88 at slow_cold and 9.85 at fast_cold, and the sp bench at 9.2, 9.4 and 9.6 nH gave a worst S11
+  over the corners of -12.65, -13.22 and -12.57 dB (``signoff sim signoff/impadine.toml sp --samples 0 --at
+  lg_value=9.2n,9.4n,9.6n``), so Lg stays 9.4 nH. The noise figure is 1.570 dB at tt.
+* The zaps at ``rfout`` hold 5.0 V on every oxide except the positive one against ``vss_in``, which crosses
+  D_up, the clamp and the ground pair in series and puts 10.6 V from gate to drain of the bias's output pmos
+  at tt. Three attempts, each at tt for the zaps and at fast_cold for mu:
+
+  1. The pair alone scaled (``make pair-size``, ``records/pair_size.md``): 7.61 V at two times, 5.16 V at
+     six times and 4.83 V at eight times, where ``mu_grid`` falls to 0.999.
+  2. A third pad diode, p+ from ``rfout`` in an n-well on ``vss_in``, of D_up's size (scratch top level):
+     2.00 V, and the zaps at ``rfin`` fell too (10.16 V positive against ``vss_in``, 7.16 V negative against
+     vdd), because the output's down diode and this one form a second path from ``vss_out`` to ``vss_in``.
+     ``mu_grid`` fell to 1.046 at fast_cold, with the new well's capacitance to the substrate left out.
+  3. A second kit clamp from vdd to ``vss_in`` (scratch HBM and sp benches): every zap at tt held except the
+     positive one at ``rfin`` against ``vss_in`` (5.80 V), but the clamp's off-state capacitance from vdd to
+     ``vss_in`` joins the grounds through the decoupling, and mu fell to 0.941 near 5.5 GHz at fast_cold with
+     the board's own returns, and to 0.665 over the grid.
+
+  The row stands in ``signoff/pending``.
+
 Supply decoupling
 -----------------
 
@@ -323,6 +369,14 @@ only the nets that it reads (``hbm_waveforms.npz``) and deletes the raw files af
 
 The first HBM zaps ran 60 ns. M1's gate to d1 peaked at 94 ns in the negative zap against vdd at slow_cold
 (10.57 V against 10.54 V at 60 ns), so the zaps run 300 ns, and 600 ns gave the same figures at every corner.
+
+ngspice 45 continues a diode's sidewall charge above fcs times php from the bottom junction's terms, so the
+kit's n+ to p-well card (pb 0.729 V, php 0.2 V) steps by about 0.5 fC a stripe at 0.1 V forward. With diodes
+at both pads a pad or ground drifts slowly through that point in some zaps, and the transient stopped with
+"timestep too small" (two zaps at ``rfout`` at tt) or crawled for over nine minutes (the negative zap at
+``rfin`` against ``vss_out`` at slow_hot). The HBM bench finds every instance of that card in ngspice's
+expanded listing and raises its php and tphp so that the two charges meet at every temperature. The card's
+mjsw is 0.0009, so the capacitance moves by under 0.05%.
 
 Model
 -----

@@ -26,9 +26,9 @@ cellname create lna_outmatch
 load lna_outmatch
 
 # DIODE STRIPES
-# D_down's n+ stripes lie in the p-substrate between vss taps and D_up's p+ stripes in a vdd n-well
-# between its taps, each 1 um from its taps as on the input pad, so that rs_int holds. out runs up
-# between the two arrays to C1's bottom plate.
+# D_down's p+ stripes on vss lie in an n-well island on out, and D_up's p+ stripes on out in a vdd
+# n-well, each between its well's taps and 1 um from them as on the input pad, so that rs_int holds.
+# out runs up between the two wells to C1's bottom plate.
 set pad_gap 1.0
 set spine_width 1.2
 set x 1.0
@@ -39,11 +39,15 @@ proc add {kind net width {space 0}} {
     lappend elements [list $kind $net $x]
     set x [+ $x $width]
 }
-add ptap vss $tap_width
+set island_left [- $x 0.18]
+add ntap out $tap_width
 foreach _ {1 2 3 4} {
-    add n_stripe out $n_width $pad_gap
-    add ptap vss $tap_width $pad_gap
+    add p_stripe vss $p_width $pad_gap
+    add ntap out $tap_width $pad_gap
 }
+set island_right [+ $x 0.18]
+rect nwell $island_left -0.18 $island_right [+ $length 0.18]
+set x [+ $island_right 0.3]
 set spine_left [+ $x 0.35]
 set spine_right [+ $spine_left $spine_width]
 set well_left [+ $spine_right 0.22]

@@ -55,15 +55,16 @@ C {lab_pin.sym} 600 170 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 600 230 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/diode.sym} 0 400 0 0 {name=D_down
-model=diode_pw2nd_05v5
-area=36
-perim=163.6
+model=diode_pd2nw_05v5
+area=50.4
+perim=165.04
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"
-rs_int="'36*(sw_rcn/232 + 3.16*sw_rcn/870 + sw_rdn*0.07/80)'"}
+rs_int="'50.4*(3.16*sw_rcn/464 + sw_rcn/870 + sw_rdp*0.03/80)'"}
 T {OUTPUT PAD ESD} -200 330 0 0 0.4 0.4 {}
-T {4 stripes of 0.45 by 20 um in the substrate, which is vss: 55 fF at 0 V. Drawn as the input's, so the
-same rs_int. The zaps at rfout carry the full 1.33 A on one diode's forward path, as at rfin} 30 360 0 0 0.25 0.25 {}
+T {4 p+ stripes of 0.63 by 20 um on vss in an n-well island on out, drawn as D_up, so the same rs_int.
+Not n+ to p-well: rfout sits at 0 V, the output swing takes it past 0.1 V forward, and there the n+ card's
+sidewall charge steps, which stopped the model bench's power sweep from -23 dBm up} 30 350 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 370 0 0 {name=l10 lab=out}
 C {lab_pin.sym} 0 430 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=D_up
