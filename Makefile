@@ -229,8 +229,8 @@ enable-off: netlists extract
 	  --title "Written by make enable-off from signoff sim records/enable_off.toml enable_off --samples 0." \
 	  --values - build/signoff/enable_off.sim.enable_off/spec/values.csv > records/enable_off.md
 
-# Curves at the four corners on the drawn cells, then the plots. The compression and two-tone plots read the
-# model bench's runs at every corner and the two-tone record, so DATASHEET_PLOTS can leave them out.
+# Curves at the four corners on the drawn cells, then the plots. The compression and two-tone plots read
+# make budget's model runs at every corner and the two-tone record, so make budget and make two-tone come first.
 DATASHEET_PLOTS := sp,noise,compression,two_tone,layout
 CURVE_BENCHES := curves_sp curves_noise
 
@@ -240,7 +240,8 @@ datasheet: netlists extract
 	  signoff sim records/curves.toml $$bench --samples 0 || [ $$? = 1 ]; \
 	done
 	python3 -m impadine.datasheet --out doc/plots --plots $(DATASHEET_PLOTS) \
-	  --model-corners tt,slow_hot,slow_cold,fast_cold
+	  --model-corners tt,slow_hot,slow_cold,fast_cold --model $(BUDGET_MODEL)/spec/model \
+	  --model-run "signoff sim $(CONFIG) model --samples 0 (make budget)"
 
 # Each target runs the model bench into its own folder, so that another model run of $(CONFIG) in its
 # default folder neither blocks it nor is read by it. A model figure that the run does not leave fails the
