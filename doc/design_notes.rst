@@ -283,12 +283,18 @@ on.
 Output tap and its ESD
 ----------------------
 
-``lna_outmatch`` now carries the output pad's two diodes, drawn as the input's (four n+ stripes in the
-substrate on ``vss_out`` and four p+ stripes in a vdd n-well, each 1 um from its taps), and is drawn itself.
-C2 went from 29 to 28 um to give back the diodes' capacitance (55 fF and 35 fF at the output's 0 V, from a
-one-diode deck outside the project).
+``lna_outmatch`` now carries the output pad's two diodes, four p+ stripes each, 1 um from their taps as
+at the input, and is drawn itself. C2 went from 29 to 28 um to give back the diodes' capacitance (about 55 fF
+and 35 fF at the output's 0 V, from a one-diode deck outside the project).
 
-* Drawn with C1 at 24 um, the gain peaked at 2.095 GHz at tt against 2.12 GHz on the schematic. The kit's
+* The down diode was first drawn as at the input, n+ stripes in the substrate on ``vss_out``. ``rfout`` sits
+  at 0 V, and the output swing took it past 0.1 V forward, where the kit's n+ card's sidewall charge steps
+  (see Benches). The model bench's power sweep stopped with "timestep too small" from -23 dBm at fast_cold
+  to -18 dBm at slow_hot, and so did the two-tone record at -25 dBm. With the down diode made p+ on
+  ``vss_out`` in an n-well island on ``rfout``, the sweep runs at every corner. The island adds 37 fF from
+  ``rfout`` to ``vss_out`` (74 fF with its wiring), and S21 at tt moved by under 0.01 dB.
+
+* Drawn with C1 at 24 um (and the n+ down diode), the gain peaked at 2.095 GHz at tt against 2.12 GHz on the schematic. The kit's
   Magic technology counts metal4 over metal3 across both MIMs (47 fF across C1 and 64 fF across C2), and a
   scratch netlist without that overlap put the peak back at 2.115 GHz. The sp bench at tt on the drawn cell
   (scratch runs, C1 and C2 sides in um) gave:
@@ -310,7 +316,7 @@ one-diode deck outside the project).
   over the corners of -12.65, -13.22 and -12.57 dB (``signoff sim signoff/impadine.toml sp --samples 0 --at
   lg_value=9.2n,9.4n,9.6n``), so Lg stays 9.4 nH. The noise figure is 1.570 dB at tt.
 * The zaps at ``rfout`` hold 5.0 V on every oxide except the positive one against ``vss_in``, which crosses
-  D_up, the clamp and the ground pair in series and puts 10.6 V from gate to drain of the bias's output pmos
+  D_up, the clamp and the ground pair in series and puts 10.5 V from gate to drain of the bias's output pmos
   at tt. Three attempts, each at tt for the zaps and at fast_cold for mu:
 
   1. The pair alone scaled (``make pair-size``, ``records/pair_size.md``): 7.61 V at two times, 5.16 V at

@@ -165,3 +165,21 @@ def test_the_schematic_contacts_are_those_drawn():
         stripes, taps = drawn[key]
         p_stripes = key[0] == "p"
         assert counts == {p_stripes: stripes, not p_stripes: taps}, f"{name}: {rs_int} against {stripes} and {taps} drawn"
+
+
+def test_the_output_tap_contacts_are_those_drawn():
+    gds = ROOT / "build/layout/lna_outmatch.gds"
+    netlist = ROOT / "build/netlist/lna_outmatch.spice"
+    for path in (gds, netlist):
+        assert path.is_file(), f"{path} is missing; run make layout netlists"
+    drawn = drawn_diodes(gds)
+    # out is labelled on metal4, above the layers that drawn_diodes connects, so its stripes have no name
+    where = {"XD_down": ("p", "vss", False), "XD_up": ("p", "", False)}
+    assert set(drawn) == set(where.values())
+    lines = {line.split()[0]: line for line in netlist.read_text().splitlines() if diodes.is_diode(line)}
+    assert set(lines) == set(where)
+    for name, key in where.items():
+        _, _, _, rs_int = diodes.parse(lines[name])
+        counts = {bool(p_side): int(number) for p_side, number in CONTACTS.findall(rs_int)}
+        stripes, taps = drawn[key]
+        assert counts == {True: stripes, False: taps}, f"{name}: {rs_int} against {stripes} and {taps} drawn"

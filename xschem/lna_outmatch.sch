@@ -26,7 +26,7 @@ L=28
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {1.59 pF, plus the pad diodes and the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm.
+T {1.58 pF, plus the pad diodes and the output pad estimate at the top level: the tap ratio that matches the tank loss to 50 ohm.
 Above the band it ties rfout to vss_out, which keeps mu up near the ground-lead resonance} 30 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=c2_return}

@@ -1,6 +1,6 @@
 # Impadine
 
-Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a quarter to a third of the bare core's while the input stays matched. M1 and M2 are drawn as one stack a finger, both in M1's own p-well on `vss_in`. The RF input carries an n+ to p-well diode to `vss_in` and a p+ to n-well diode to vdd, and a diode pair joins the two grounds. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap, whose shunt arm carries a small resistor that keeps the amplifier stable over the package's ground returns.
+Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode whose input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor. The pad capacitance and the gate inductor are chosen together with two-port noise theory, so that the equivalent noise resistance Rn of the whole input is about a quarter to a third of the bare core's while the input stays matched. M1 and M2 are drawn as one stack a finger, both in M1's own p-well on `vss_in`. The RF input carries an n+ to p-well diode to `vss_in` and a p+ to n-well diode to vdd, and a diode pair joins the two grounds. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap, whose shunt arm carries a small resistor that keeps the amplifier stable over the package's ground returns. The RF output carries two p+ to n-well diodes, one to `vss_out` and one to vdd. All four leaves are drawn.
 
 ```
         board                 |                              chip
@@ -9,7 +9,7 @@ Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 t
  50 ohm   22 pF  9.4 nH Q 30  |      |                                          |        |
                               |  lna_padcap               lna_core      decoupling     d +-- C1 --+-- rfout --> band filter
                               |  ESD diodes, ground pair  M1 source                                |      50 ohm
-                              |  pad estimate (SPICE)        |                lna_outmatch C2 + R_c2 || pad, 430 ohm
+                              |  pad estimate (SPICE)        |                lna_outmatch C2 + R_c2 || pad, 430 ohm, ESD diodes
  iref 100 uA, en ------------>+-- lna_bias -- R_bias --> rfin     Ls -- vss_in -- R_gnd -- vss_out
 ```
 
@@ -20,7 +20,7 @@ Impadine is a 2.14 GHz low-noise amplifier for the UMTS FDD receive band (2110 t
 | `lna_core` | xschem, drawn | M1 and M2, nfet_01v8, 120 stacks of 2 um at L = 0.15 um, each stack a source, M1's gate, an uncontacted d1 diffusion, M2's gate and a drain. Both in M1's p-well over deep n-well on `vss_in`. M2's gate fed from vdd through 20 kohm and bypassed to `vss_in` by 3.4 pF behind 170 ohm. Supply decoupling of 6.8 pF plus 41 pF behind 8.2 ohm. R_gnd of 100 ohm across the two grounds | `g s d vdd vss_in vss_out` |
 | `lna_bias` | xschem, drawn | nmos 1:1 and low-threshold pmos 1:4 pre-mirror on iref (L = 1 um), replica of 13 of M1's fingers at 400 uA, enable switches and inverter, 0.8 pF filter, R_bias (res_high_po, 0.35 by 160 um) to the pad. Every nmos sits in one p-well over deep n-well on `vss`, and only `sub` taps the substrate | `iref en vg vdd vss sub` |
 | `lna_padcap` | xschem, drawn | D_down, n+ to p-well (4 stripes of 0.45 by 20 um, 36 um^2) from `vss` to `pad` in a p-well over deep n-well; D_up, p+ to n-well (4 stripes of 0.63 by 20 um, 50.4 um^2) from `pad` to vdd; the ground pair, two p+ to n-well diodes of one 0.63 by 20 um stripe each, between `vss` and `sub` in both directions. Only `sub` taps the substrate | `pad vdd vss sub` |
-| `lna_outmatch` | xschem | C1 of 1.17 pF in series, C2 of 1.70 pF to ground behind R_c2 (res_generic_po, 40 by 1 um, 8.3 ohm at tt), 430 ohm leak to ground | `d out vss` |
+| `lna_outmatch` | xschem, drawn | C1 of 1.12 pF in series, C2 of 1.58 pF to ground behind R_c2 (res_generic_po, 40 by 1 um, 8.3 ohm at tt), 430 ohm leak to ground. The output pad's diodes, both p+ to n-well: D_down from `vss` to `out` (4 stripes of 0.63 by 20 um on `vss` in an n-well island on `out`) and D_up from `out` to vdd (4 stripes of 0.63 by 20 um in a vdd n-well), 50.4 um^2 each | `d out vdd vss` |
 | `lna_amp` | SPICE | gate-resistance estimate, `lna_core`, Ls of 1.3 nH and Ld of 5 nH (Q of 8 at 2.14 GHz), `lna_outmatch`, the output pad estimate of 75 fF | `pad rfout vdd vss_in vss_out` |
 | `lna` | SPICE | `lna_padcap`, the input pad estimate (75 fF, and 180 fF from its shield to the substrate, both scaled by `pad_scale`), `lna_bias` and `lna_amp` at the pad, with the substrate ports of the pad network and the bias on `vss_out` | `rfin rfout iref en vdd vss_in vss_out` |
 
@@ -32,19 +32,21 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 
 ## Layout
 
-`lna_core`, `lna_bias` and `lna_padcap` are drawn by `layout/lna_core.tcl`, `layout/lna_bias.tcl` and `layout/lna_padcap.tcl` in Magic, with the kit's device generators for the resistors, the capacitors, the bias's transistors and the core's dummies, and hand-drawn merged stacks in the core and diode stripes in the pad network (`make layout` writes `build/layout/`). Inductors and pads stay lumped models outside the cells.
+`lna_core`, `lna_bias`, `lna_padcap` and `lna_outmatch` are drawn by `layout/lna_core.tcl`, `layout/lna_bias.tcl`, `layout/lna_padcap.tcl` and `layout/lna_outmatch.tcl` in Magic, with the kit's device generators for the resistors, the capacitors, the bias's transistors and the core's dummies, and hand-drawn merged stacks in the core and diode stripes in the two pad cells, whose stripe and tap procedures are shared in `layout/stripes.tcl` (`make layout` writes `build/layout/`). Inductors and pads stay lumped models outside the cells.
 
 | Cell | Size | Area | Wiring capacitance | Run |
 |---|---|---|---|---|
 | `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | 3,415 fF | `signoff run signoff/lna_core.toml` |
 | `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | 286 fF | `signoff run signoff/lna_bias.toml` |
 | `lna_padcap` | 48.2 by 25.2 um | 1,213 um^2 | 222 fF | `signoff run signoff/lna_padcap.toml` |
+| `lna_outmatch` | 64.6 by 54.2 um | 3,500 um^2 | 300 fF | `signoff run signoff/lna_outmatch.toml` |
 
 - M1 and M2 form one row of 120 merged stacks at a 0.8 um pitch, neighbours mirrored so that they share sources and drains, with a dummy at each end. d1 is 0.21 um of diffusion between the two gates with no contact. M1's gates are contacted below the row and strapped on metal1 to metal3, and M2's above it. The row's p-well sits over deep n-well on `vss_in`, ringed by an n-well on vdd, and a `vss_out` ring is the only tap of the substrate. The schematic draws the 120 stacks as instance arrays with a bus `d1[119:0]`, because Netgen does not reduce series stacks.
 - d1 carries 7.7 fF of extracted wiring over its 120 nodes and 50.4 um^2 of junction, against 165.7 fF and 70.2 um^2 in the two-row core before it (`make extract`).
 - The replica in `lna_bias` repeats M1's finger, pitch, orientation, dummies and well. The two cells have no common layout and are placed side by side at the level above. The offset that their distance brings is not simulated.
 - In `lna_padcap` every diode stripe and tap is contacted along its whole 20 um, with three contact columns in each tap. D_down sits in a `vss` p-well over deep n-well, D_up in the vdd n-well that rings it, and each diode of the ground pair in an n-well island of its own in the substrate, 4.6 um from the deep n-well. The pad's stripes keep 1 um from their taps, because the fringe of the pad's metal is capacitance at the pad.
 - The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network (`make extract`), beside the pad shield's 180 fF in the input pad estimate, and 97 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
+- In `lna_outmatch` C1 and C2 sit side by side above the two diode wells, joined by a metal4 bridge on `out`, with R_c2 upright beside C2 and a `vss` ring as the only substrate tap. `out` reaches C1's bottom plate up a metal2 spine between the diode wells. Its 300 fF of extracted capacitance holds about 112 fF that the kit's Magic technology counts across the two MIMs (metal4 over metal3 at 84 aF/um^2, 46 fF across C1 and 66 fF across C2), 74 fF from `out` to `vss`, most of it the n-well island of D_down, and 24 fF from `out` to vdd.
 - The gate-resistance estimate takes the poly of fingers contacted at one end, one contact a finger and 0.45 ohm for the drawn straps, 3.44 ohm at tt (1.72 ohm in the two-row core).
 
 ## Model
@@ -67,51 +69,67 @@ The cubic fit is refused when its worst misfit exceeds a tenth of the largest fi
 
 ## Results
 
-The figures below come from `signoff run signoff/impadine.toml`, in which `lna_core`, `lna_bias` and `lna_padcap` are simulated as extracted from their layouts and `lna_outmatch` as its schematic. signoff's own table calls such a run "schematic", because one leaf is. The model rows come from the model bench of the same run, fitted at each corner to the extracted cells. Lg is 9.4 nH at every corner. The previous figures, in brackets, are those of the two-row core with its M2 on `vss_out`, the made-up ring clamp and Lg of 9.6 nH.
+The figures below come from `signoff run signoff/impadine.toml`, in which all four leaves are simulated as extracted from their layouts. The model rows come from the model bench of the same run, fitted at each corner to the extracted cells. Lg is 9.4 nH at every corner. The previous figures, in brackets, are those of the merged core with `lna_outmatch` as its schematic and no diode at `rfout`.
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | extracted | 12.94 (14.09) dB | 11.38 (12.67) dB | 12.12 (13.43) dB | 14.29 (15.31) dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.81 (13.94) dB | 11.25 (12.54) dB | 11.95 (13.27) dB | 14.16 (15.16) dB |
-| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | extracted | 1.57 (1.63) dB | 2.22 (2.29) dB | 1.40 (1.44) dB | 1.02 (1.07) dB |
-| S11, highest in band | -7 dB max | extracted | -15.4 (-14.1) dB | -13.4 (-12.4) dB | -15.1 (-14.0) dB | -13.5 (-12.1) dB |
+| S21, lowest in band | 9 dB min | extracted | 13.00 (12.94) dB | 11.46 (11.38) dB | 12.20 (12.12) dB | 14.33 (14.29) dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.88 (12.81) dB | 11.32 (11.25) dB | 12.04 (11.95) dB | 14.20 (14.16) dB |
+| Noise figure at 2.14 GHz | 4.0 dB max (stretch 3.0 at tt) | extracted | 1.57 (1.57) dB | 2.22 (2.22) dB | 1.40 (1.40) dB | 1.02 (1.02) dB |
+| S11, highest in band | -7 dB max | extracted | -15.2 (-15.4) dB | -13.2 (-13.4) dB | -14.9 (-15.1) dB | -13.5 (-13.5) dB |
 | Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 (4.14) mA | | | |
 | Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% (3.1%) | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.234 (1.097) | 1.223 (1.082) | 1.230 (1.083) | 1.235 (1.103) |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 (14.14) dB | 11.52 (12.81) dB | 12.25 (13.57) dB | 14.39 (15.42) dB |
-| IIP3 from the model | -12 dBm min | model | -0.27 (-2.48) dBm | -0.43 (-2.63) dBm | -1.05 (-3.47) dBm | -0.88 (-2.82) dBm |
-| Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.126 (0.058) dB | 0.168 (0.053) dB | 0.157 (0.055) dB | 0.096 (0.076) dB |
-| Input P1dB from the model | stretch -20 dBm at tt | model | -9.83 (-12.21) dBm | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 (project row 1.05) | extracted | 1.219 (1.234) | 1.217 (1.223) | 1.218 (1.230) | 1.220 (1.235) |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 13.05 (12.99) dB | 11.61 (11.52) dB | 12.33 (12.25) dB | 14.43 (14.39) dB |
+| IIP3 from the model | -12 dBm min | model | -0.29 (-0.27) dBm | -0.49 (-0.43) dBm | -1.08 (-1.05) dBm | -0.97 (-0.88) dBm |
+| Model gain against transistors at 2.14 GHz | 0.5 dB max | model | 0.125 (0.126) dB | 0.163 (0.168) dB | 0.153 (0.157) dB | 0.097 (0.096) dB |
+| Input P1dB from the model | stretch -20 dBm at tt | model | -9.86 (-9.83) dBm | | | |
 
-The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`), and S11 with the drawn bias (`signoff/lna_bias.toml`) and with the drawn pad network (`signoff/lna_padcap.toml`), each with the other drawn cells as their extracted netlists. All three end `SIGNOFF PASS`.
+The drawn cells' own configurations give the same figures for their rows: the noise figure with the drawn core (`signoff/lna_core.toml`), S11 with the drawn bias (`signoff/lna_bias.toml`) and with the drawn pad network (`signoff/lna_padcap.toml`), and S21 with the drawn output tap (`signoff/lna_outmatch.toml`), each with the other drawn cells as their extracted netlists. All four end `SIGNOFF PASS`.
 
-The project's own rows, from the same run on the extracted cells:
+The project's own rows, from the same run on the extracted cells, with the previous figures in brackets:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | Noise-bench formula on a 6 dB attenuator | 0.02 dB max | 1.5e-6 dB | 1.5e-6 dB | 1.5e-6 dB | 1.5e-6 dB |
-| Share of R_bias in the noise figure | 0.05 dB max | 0.017 dB | 0.018 dB | 0.014 dB | 0.016 dB |
-| Predicted noise figure against the noise bench | 0.1 dB max | 0.041 dB | 0.054 dB | 0.039 dB | 0.027 dB |
-| mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.234 | 1.223 | 1.230 | 1.235 |
-| mu, both ground returns at 0.75 nH, coupled by 0.3 | 1.05 min | 1.199 | 1.207 | 1.203 | 1.185 |
-| mu, `vss_in` return at 0.75 nH and `vss_out` at 0.1 nH, coupled by 0.3 | 1.05 min | 1.207 | 1.223 | 1.230 | 1.099 |
-| mu, `vss_in` return at 0.1 nH and `vss_out` at 0.75 nH, coupled by 0.3 | 1.05 min | 1.201 | 1.206 | 1.205 | 1.210 |
-| mu, lowest over the grid of 50 board cases, 10 MHz to 30 GHz | 1.05 min | 1.154 | 1.173 | 1.166 | 1.099 |
-| mu, 10 MHz to 30 GHz, both returns at 0.75 nH, coupled by 0.3, Ld and Ls lumped | 1.0 min | 1.153 | 1.172 | 1.165 | 1.132 |
-| Rn of the whole input over Rn of the bare core | 1 max | 0.25 | 0.22 | 0.25 | 0.30 |
-| Model's input P1dB against the transistors' sweep | 1 dB max | 0.20 dB | 0.04 dB | 0.01 dB | 0.09 dB |
-| Model's noise figure against the noise bench | 0.1 dB max | 0.041 dB | 0.054 dB | 0.039 dB | 0.027 dB |
+| Share of R_bias in the noise figure | 0.05 dB max | 0.017 (0.017) dB | 0.018 (0.018) dB | 0.014 (0.014) dB | 0.016 (0.016) dB |
+| Predicted noise figure against the noise bench | 0.1 dB max | 0.041 (0.041) dB | 0.055 (0.054) dB | 0.040 (0.039) dB | 0.027 (0.027) dB |
+| mu with margin, 10 MHz to 10 GHz | 1.05 min | 1.219 (1.234) | 1.217 (1.223) | 1.218 (1.230) | 1.220 (1.235) |
+| mu, both ground returns at 0.75 nH, coupled by 0.3 | 1.05 min | 1.184 (1.199) | 1.191 (1.207) | 1.189 (1.203) | 1.149 (1.185) |
+| mu, `vss_in` return at 0.75 nH and `vss_out` at 0.1 nH, coupled by 0.3 | 1.05 min | 1.162 (1.207) | 1.218 (1.223) | 1.216 (1.230) | 1.074 (1.099) |
+| mu, `vss_in` return at 0.1 nH and `vss_out` at 0.75 nH, coupled by 0.3 | 1.05 min | 1.186 (1.201) | 1.191 (1.206) | 1.191 (1.205) | 1.196 (1.210) |
+| mu, lowest over the grid of 50 board cases, 10 MHz to 30 GHz | 1.05 min | 1.130 (1.154) | 1.139 (1.173) | 1.137 (1.166) | 1.074 (1.099) |
+| mu, 10 MHz to 30 GHz, both returns at 0.75 nH, coupled by 0.3, Ld and Ls lumped | 1.0 min | 1.130 (1.153) | 1.138 (1.172) | 1.137 (1.165) | 1.116 (1.132) |
+| Rn of the whole input over Rn of the bare core | 1 max | 0.25 (0.25) | 0.22 (0.22) | 0.25 (0.25) | 0.30 (0.30) |
+| Model's input P1dB against the transistors' sweep | 1 dB max | 0.01 (0.20) dB | 0.04 (0.04) dB | 0.02 (0.01) dB | 0.08 (0.09) dB |
+| Model's noise figure against the noise bench | 0.1 dB max | 0.041 (0.041) dB | 0.055 (0.054) dB | 0.040 (0.039) dB | 0.027 (0.027) dB |
 | Largest peak gate-oxide voltage, 2 kV HBM positive at `rfin` against vdd | 5.0 V max | 3.06 V | 4.16 V | 4.38 V | 1.98 V |
 | The same, negative against vdd | 5.0 V max | 10.11 V, missed | 10.31 V, missed | 10.18 V, missed | 6.74 V, missed |
 | The same, positive against `vss_in` | 5.0 V max | 12.06 V, missed | 11.77 V, missed | 11.76 V, missed | 8.63 V, missed |
 | The same, negative against `vss_in` | 5.0 V max | 3.06 V | 4.22 V | 4.32 V | 1.90 V |
 | The same, positive against `vss_out` | 5.0 V max | 5.94 V, missed | 7.35 V, missed | 7.14 V, missed | 4.55 V |
-| The same, negative against `vss_out` | 5.0 V max | 8.06 V, missed | 9.14 V, missed | 9.05 V, missed | 3.91 V |
-| Largest reverse voltage on a pad diode over its card's breakdown voltage | 1 max | 1.03, missed | 1.15, missed | 1.15, missed | 0.64 |
+| The same, negative against `vss_out` | 5.0 V max | 8.07 V, missed | 9.14 V, missed | 9.05 V, missed | 3.91 V |
+| Largest reverse voltage on a pad diode over its card's breakdown voltage, zaps at `rfin` | 1 max | 1.03, missed | 1.15, missed | 1.15, missed | 0.64 |
+| Largest peak gate-oxide voltage, 2 kV HBM positive at `rfout` against vdd | 5.0 V max | 0.69 V | 0.58 V | 0.78 V | 0.75 V |
+| The same, negative against vdd | 5.0 V max | 2.77 V | 3.14 V | 2.64 V | 2.39 V |
+| The same, positive against `vss_in` | 5.0 V max | 10.49 V, missed | 13.82 V, missed | 13.63 V, missed | 6.53 V, missed |
+| The same, negative against `vss_in` | 5.0 V max | 1.86 V | 1.90 V | 2.16 V | 1.56 V |
+| The same, positive against `vss_out` | 5.0 V max | 2.76 V | 3.11 V | 2.63 V | 2.38 V |
+| The same, negative against `vss_out` | 5.0 V max | 0.47 V | 0.42 V | 0.54 V | 0.53 V |
+| Largest reverse voltage on a pad diode over its card's breakdown voltage, zaps at `rfout` | 1 max | 0.72 | 0.98 | 0.99 | 0.42 |
 
-The previous HBM rows read M1's gate to source alone, beside a made-up clamp, and passed the negative zaps (2.89 and 3.62 V at worst). The worst oxide of the negative zaps against vdd and `vss_out` is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`.
+The zaps at `rfin` read within 0.01 V of their figures before the output's diodes. The worst oxide of the negative zaps at `rfin` against vdd and `vss_out`, and of every zap at `rfout` that crosses the grounds or the clamp, is the bias's output pmos, whose gate follows vdd while its drain follows `vss_in` across the ground pair. Every missed row stands in `signoff/pending` with its figures and attempts, and `signoff run signoff/impadine.toml` ends `SIGNOFF OPEN`.
 
-The noise-parameter script gives, at tt on the extracted cells, Fmin of the bare core of 1.08 dB with Rn of 40.3 ohm, and for the whole input Rn of 10.5 ohm and Zopt of 58 - j16 ohm (`signoff sim signoff/impadine.toml noiseparams noise --samples 0` with Lg at 9.6 nH, before the pick). Its design mode on those runs (`python3 -m impadine.noiseparams --design`) picks Lg alone at 8.7 to 9.9 nH over the corners, and the sp bench at 9.0 to 9.6 nH (`signoff sim signoff/impadine.toml sp noise --samples 0 --at lg_value=9n,9.2n,9.4n`, extracted) put the best balance of S11 between slow_hot and fast_cold at 9.4 nH.
+The noise-parameter script (`noiseparams` of the same run) gives the whole input's Fmin, that of `lna_amp` with the pad's shunt elements, Lg and the board, and the noise figure from a 50 ohm source sits within 0.12 dB of it at every corner:
+
+| Corner | Fmin, bare core | Rn, bare core | Fmin, whole input | Rn, whole input | Zopt, whole input | Noise figure | Noise figure over Fmin |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 dB | 40.3 ohm | 1.49 dB | 10.1 ohm | 57 - j13 ohm | 1.57 dB | 0.08 dB |
+| slow_hot | 1.59 dB | 62.9 ohm | 2.10 dB | 13.7 ohm | 51 - j15 ohm | 2.22 dB | 0.12 dB |
+| slow_cold | 0.97 dB | 34.0 ohm | 1.32 dB | 8.5 ohm | 55 - j16 ohm | 1.40 dB | 0.08 dB |
+| fast_cold | 0.66 dB | 23.5 ohm | 0.95 dB | 7.1 ohm | 65 - j11 ohm | 1.02 dB | 0.07 dB |
+
+Lg was picked again on the four drawn cells. The design mode (`python3 -m impadine.noiseparams --design` on each corner's `noiseparams` run) picks Lg alone at 9.17 nH at tt, 8.69 at slow_hot, 8.88 at slow_cold and 9.85 at fast_cold, and the sp bench at 9.2, 9.4 and 9.6 nH (`signoff sim signoff/impadine.toml sp --samples 0 --at lg_value=9.2n,9.4n,9.6n`, extracted) gave a worst S11 over the corners of -12.65, -13.22 and -12.57 dB, so Lg stays 9.4 nH. The tap was retuned on the drawn cell (C1 from 24 to 23.5 um and C2 from 29 to 28 um), as the design notes record.
 
 ## Records
 
@@ -145,7 +163,7 @@ The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 th
 | `noise_check` | the noise bench's source and formula on a matched 6 dB attenuator at the corner temperature | check_error_db |
 | `supply` | transient, en rising after 200 ns with a 1 ns edge, ten bias time constants | idd_ma, idd_off_ua, settle_us |
 | `function` | transient of the whole circuit with a -30 dBm tone, gain by Fourier over whole cycles (`impadine/tone.py`) | gain_db |
-| `esd` | transient of the unpowered chip under a 2 kV HBM current (1.33 A peak, 4.4 ns rise, 150 ns decay, 300 ns) into `rfin`, against vdd, `vss_in` and `vss_out` in both polarities with the other pins floating, beside the kit's 1.8 V clamp `sky130_fd_io__top_lvclamp` from vdd to `vss_out` (`benches/lvclamp.spice`, copied with the junction areas of its fingers). The post script reads every MOS of the netlist as run (`impadine/hbm.py`) | for each zap the largest peak from any MOS gate to its drain, source or body (vgs_ZAP) with the device named, vdd to `vss_in`, and the largest reverse voltage on a pad diode over its card's breakdown voltage |
+| `esd` | transient of the unpowered chip under a 2 kV HBM current (1.33 A peak, 4.4 ns rise, 150 ns decay, 300 ns) into `rfin` and then into `rfout`, against vdd, `vss_in` and `vss_out` in both polarities with the other pins floating, beside the kit's 1.8 V clamp `sky130_fd_io__top_lvclamp` from vdd to `vss_out` (`benches/lvclamp.spice`, copied with the junction areas of its fingers). The post script reads every MOS and every diode of both pad cells in the netlist as run (`impadine/hbm.py`). The deck raises php of the kit's n+ diode card to take out a step in its sidewall charge, as the design notes explain | for each zap the largest peak from any MOS gate to its drain, source or body (vgs_ZAP, vgs_rfout_ZAP) with the device named, vdd to `vss_in`, and the largest reverse voltage on a pad diode over its card's breakdown voltage, worst of the zaps at each pad |
 | `noiseparams` | command: fit of Fmin, Rn and Yopt of `lna_amp` at nine source impedances, chain-matrix transform through the board network and the pad's shunt one-port (`impadine/noiseparams.py`) | fmin_db, rn_core_ohm, rn_in_ohm, nf_predicted_db, nf_error_db, rn_ratio, s11_predicted_db |
 | `model` | command: the transistors' S-parameters and power sweep, the chip's noise parameters at `rfin`, the model's fit, then the model's own S-parameters, power sweep and noise figure in ngspice (`impadine/model.py`, `impadine/compression.py`) | iip3_dbm, p1db_in_dbm, gain_error_db, gain_db, nf_db, nf_error_db, p1db_error_db, and the transistors' own IIP3 and P1dB |
 
@@ -159,7 +177,7 @@ The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 th
 
 ## Use
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml` and `signoff/lna_padcap.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the missed HBM rows listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, OpenVAF, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Today `signoff/lna_core.toml`, `signoff/lna_bias.toml`, `signoff/lna_padcap.toml` and `signoff/lna_outmatch.toml` end `SIGNOFF PASS`, and `signoff/impadine.toml` ends `SIGNOFF OPEN`, with every locked row met and the missed HBM rows listed in `signoff/pending`. That list also holds the records of couplings and extraction that no locked row judges, and one defect of `signoff sim --at` that the two-tone deck works around.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
@@ -168,7 +186,7 @@ make          # installs the Python packages, netlists, compiles the model, draw
 .ci/run       # installs, builds, runs the Python tests and then signoff run on every configuration
 ```
 
-`make netlists` alone writes the leaf netlists to `build/netlist/`, `make layout` the three layouts to `build/layout/`, and `make extract` their extracted netlists to `build/extracted/`, which each drawn cell's configuration includes for the others. `xschem/symbols.py` types out the leaf symbols, and the schematics and layout scripts are hand-written. While designing, one bench at one corner runs with `signoff sim signoff/impadine.toml BENCH --corner tt`.
+`make netlists` alone writes the leaf netlists to `build/netlist/`, `make layout` the four layouts to `build/layout/`, and `make extract` their extracted netlists to `build/extracted/`, which each drawn cell's configuration includes for the others. `xschem/symbols.py` types out the leaf symbols, and the schematics and layout scripts are hand-written. While designing, one bench at one corner runs with `signoff sim signoff/impadine.toml BENCH --corner tt`.
 
 The specification asks for no logic, so the project has no logic bench, no Verilog and no OpenROAD flow.
 

@@ -1,8 +1,8 @@
 # Impadine datasheet
 
-Impadine is a low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode of nfet_01v8 devices. The input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor, chosen together so that the equivalent noise resistance of the whole input is well below that of the bare core. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap. The core, its bias and the input pad network are drawn in Magic. Every inductor and bond pad is a lumped model outside the drawn cells.
+Impadine is a low-noise amplifier for the UMTS FDD receive band (2110 to 2170 MHz) on SKY130, delivered as transistor-level IP. It is an inductively degenerated cascode of nfet_01v8 devices. The input match is made by the bond-pad capacitance, the input's ESD diodes and an off-chip gate inductor, chosen together so that the equivalent noise resistance of the whole input is well below that of the bare core. The output drives the 50 ohm input of an off-chip band filter through a capacitive tap. Both RF pads carry ESD diodes. The core, its bias, the input pad network and the output tap are drawn in Magic. Every inductor and bond pad is a lumped model outside the drawn cells.
 
-Unless a row says otherwise, every figure here comes from ngspice on the extracted layouts of `lna_core`, `lna_bias` and `lna_padcap` (capacitance only, with the resistor heads and diode series resistance that the project adds) with `lna_outmatch` as its schematic, through the board network below. We call this netlist "extracted". signoff's own tables print it as "schematic", because one leaf has no layout.
+Unless a row says otherwise, every figure here comes from ngspice on the extracted layouts of `lna_core`, `lna_bias`, `lna_padcap` and `lna_outmatch` (capacitance only, with the resistor heads and diode series resistance that the project adds), through the board network below. We call this netlist "extracted".
 
 ## Ports and pads
 
@@ -11,14 +11,14 @@ The IP is the SPICE subcircuit `lna` with seven ports, one bond pad each. The pa
 | Port | Direction | Function | Board connection |
 |---|---|---|---|
 | `rfin` | input | RF input at M1's gate, DC-coupled, carries the gate bias, protected by two diodes | Lg of 9.4 nH in series with a 22 pF DC block from the 50 ohm source |
-| `rfout` | output | RF output from the capacitive tap, held at 0 V by 430 ohm | 50 ohm input of the band filter |
+| `rfout` | output | RF output from the capacitive tap, held at 0 V by 430 ohm, protected by two diodes | 50 ohm input of the band filter |
 | `iref` | input | reference current into the bias's diode | 100 uA from the board supply |
 | `en` | input | static enable, high is on, CMOS level on vdd | tied high, or a static control line |
-| `vdd` | supply | core, cascode gate, bias and the input's up diode | 1.7 to 1.9 V through the supply lead |
+| `vdd` | supply | core, cascode gate, bias and the up diodes of both RF pads | 1.7 to 1.9 V through the supply lead |
 | `vss_in` | ground | input return of Ls, the input pad and its down diode, the bias, the core's p-well and the cascode gate bypass | own ground lead of 0.1 to 0.75 nH |
-| `vss_out` | ground | output return of the substrate taps, the decoupling and the output tap | own ground lead of 0.1 to 0.75 nH |
+| `vss_out` | ground | output return of the substrate taps, the decoupling, the output tap and its down diode | own ground lead of 0.1 to 0.75 nH |
 
-Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The output pad carries no ESD diode yet. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 5 us or slower. Through the board's supply lead the clamp drew 0.35 to 0.56 A on a 100 ns ramp, still 93 mA at slow_hot on a 3 us ramp, and 57 uA or less at 5 us (`make clamp-ramp`, `records/clamp_ramp.md`, the kit's clamp alone at the four corners).
+Only `vss_out` taps the substrate. Inside the IP the two grounds are joined by R_gnd (100 ohm), by an anti-parallel pair of diodes, and by the pad shield and well capacitances. The pad ring, pad order and the ring's supply clamp belong to the chip that places the IP. The IP assumes one of the kit's 1.8 V clamps, `sky130_fd_io__top_lvclamp`, from vdd to `vss_out`, with no bus resistance between it and the IP's pads, and a supply ramp of 5 us or slower. Through the board's supply lead the clamp drew 0.35 to 0.56 A on a 100 ns ramp, still 93 mA at slow_hot on a 3 us ramp, and 57 uA or less at 5 us (`make clamp-ramp`, `records/clamp_ramp.md`, the kit's clamp alone at the four corners).
 
 ## Operating conditions
 
@@ -86,6 +86,29 @@ Extracted, from the `esd` bench of `signoff run signoff/impadine.toml`. The IP h
 
 The ground pair sets the trade. With the pair alone scaled on the schematic pad network at tt (`make pair-size`, `records/pair_size.md`), eight times the drawn size holds both negative zaps that cross it (4.88 and 3.06 V), but the lowest mu over the board's square of returns then falls to 0.99 at fast_cold. The positive zap against `vss_in` still reads 7.47 V at sixteen times.
 
+### Output pad
+
+The output pad carries two p+ to n-well diodes in `lna_outmatch`, drawn with the stripes of the input's up diode. `rfout` sits at 0 V, held by the 430 ohm leak, so the down diode is p+ on `vss_out` in an n-well island on `rfout`. An n+ to p-well diode there would pass 0.1 V forward under the output swing, where the kit's n+ card's sidewall charge steps and stopped the transistors' power sweep. Capacitances are those of the kit's cards at 0 V on `rfout`, from a one-diode ngspice deck run outside the project. C2 gives back what the diodes and the island bring.
+
+| Diode | Kit device | Between | Drawn | Area | Series resistance | Capacitance at tt |
+|---|---|---|---|---|---|---|
+| D_down | sky130_fd_pr__diode_pd2nw_05v5 | `vss_out` (anode) and `rfout`, in an n-well island on `rfout` | 4 stripes of 0.63 by 20 um | 50.4 um^2 | 1.52 ohm | 54 fF, and 74 fF of island and wiring from `rfout` to `vss_out` |
+| D_up | sky130_fd_pr__diode_pd2nw_05v5 | `rfout` (anode) and vdd | 4 stripes of 0.63 by 20 um | 50.4 um^2 | 1.52 ohm | 35 fF |
+
+The zaps at `rfout` are those at `rfin`, with `rfin` floating. Each is judged on every gate oxide and on every pad diode of both pads.
+
+| Zap at `rfout` | Limit | tt | slow_hot | slow_cold | fast_cold | Worst oxide |
+|---|---|---|---|---|---|---|
+| Positive against vdd | 5.0 V max | 0.69 V | 0.58 V | 0.78 V | 0.75 V | M2, gate to body |
+| Negative against vdd | 5.0 V max | 2.77 V | 3.14 V | 2.64 V | 2.39 V | bias output pmos, gate to drain |
+| Positive against `vss_in` | 5.0 V max | 10.49 V, missed | 13.82 V, missed | 13.63 V, missed | 6.53 V, missed | bias output pmos, gate to drain |
+| Negative against `vss_in` | 5.0 V max | 1.86 V | 1.90 V | 2.16 V | 1.56 V | M2, gate to body |
+| Positive against `vss_out` | 5.0 V max | 2.76 V | 3.11 V | 2.63 V | 2.38 V | bias output pmos, gate to drain |
+| Negative against `vss_out` | 5.0 V max | 0.47 V | 0.42 V | 0.54 V | 0.53 V | M2, gate to drain |
+| Pad diode reverse voltage over breakdown | 1 max | 0.72 | 0.98 | 0.99 | 0.42 | the input's D_up (positive, `vss_in`) |
+
+Extracted, from the `esd` bench of `signoff run signoff/impadine.toml`. The output holds 5.0 V on every oxide at 2 kV HBM except positive against `vss_in`, where the zap crosses the output's up diode, the clamp and the ground pair in series. A pair six times the drawn size would bring that zap to about 5.2 V at tt and eight times below 5 V, at the cost of mu over the square of returns (`records/pair_size.md`).
+
 ## Board network
 
 Every figure in this datasheet is simulated with this network, and a board must hold it to see them.
@@ -127,20 +150,22 @@ Each row below is a row of the specification, at every corner where it applies. 
 
 | Row | Limit | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| S21, lowest in band | 9 dB min | extracted | 12.94 dB | 11.38 dB | 12.12 dB | 14.29 dB |
-| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.81 dB | 11.25 dB | 11.95 dB | 14.16 dB |
-| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.57 dB | 2.22 dB | 1.40 dB | 1.02 dB |
-| Noise figure at 2.14 GHz, stretch | 3.0 dB max at tt | extracted | 1.57 dB | | | |
-| S11, highest in band | -7 dB max | extracted | -15.4 dB | -13.4 dB | -15.1 dB | -13.5 dB |
-| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 mA | | | |
-| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% | | | |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.234 | 1.223 | 1.230 | 1.235 |
-| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 12.99 dB | 11.52 dB | 12.25 dB | 14.39 dB |
-| IIP3 | -12 dBm min | model | -0.27 dBm | -0.43 dBm | -1.05 dBm | -0.88 dBm |
-| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.126 dB | 0.168 dB | 0.157 dB | 0.096 dB |
-| Input P1dB, stretch | -20 dBm min at tt | model | -9.83 dBm | | | |
+| S21, lowest in band | 9 dB min | extracted | 13.00 (12.94) dB | 11.46 (11.38) dB | 12.20 (12.12) dB | 14.33 (14.29) dB |
+| S21, lowest of 20 mismatch samples | 9 dB min | extracted | 12.88 (12.81) dB | 11.32 (11.25) dB | 12.04 (11.95) dB | 14.20 (14.16) dB |
+| Noise figure at 2.14 GHz | 4.0 dB max | extracted | 1.57 (1.57) dB | 2.22 (2.22) dB | 1.40 (1.40) dB | 1.02 (1.02) dB |
+| Noise figure at 2.14 GHz, stretch | 3.0 dB max at tt | extracted | 1.57 (1.57) dB | | | |
+| S11, highest in band | -7 dB max | extracted | -15.2 (-15.4) dB | -13.2 (-13.4) dB | -14.9 (-15.1) dB | -13.5 (-13.5) dB |
+| Supply current, vdd plus iref | 8.5 mA max at tt | extracted | 4.14 (4.14) mA | | | |
+| Supply current spread, sigma over mean, 20 samples | stretch, no limit | extracted | 3.1% (3.1%) | | | |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | extracted | 1.219 (1.234) | 1.217 (1.223) | 1.218 (1.230) | 1.220 (1.235) |
+| Whole-circuit transient gain at 2.14 GHz | 9 dB min | extracted | 13.05 (12.99) dB | 11.61 (11.52) dB | 12.33 (12.25) dB | 14.43 (14.39) dB |
+| IIP3 | -12 dBm min | model | -0.29 (-0.27) dBm | -0.49 (-0.43) dBm | -1.08 (-1.05) dBm | -0.97 (-0.88) dBm |
+| Model gain against the transistors at 2.14 GHz | 0.5 dB max | model | 0.125 (0.126) dB | 0.163 (0.168) dB | 0.153 (0.157) dB | 0.097 (0.096) dB |
+| Input P1dB, stretch | -20 dBm min at tt | model | -9.86 (-9.83) dBm | | | |
 
-These figures are from the `signoff run signoff/impadine.toml` of the merged core with Lg of 9.4 nH. mu with the board's returns is lowest between 10 MHz and 1.4 GHz, below the band. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
+These figures are from the `signoff run signoff/impadine.toml` with all four leaves extracted, the output's diodes in and Lg of 9.4 nH. The figures in brackets are those of the same run with `lna_outmatch` as its schematic and no diode at `rfout`. mu with the board's returns is lowest between 10 MHz and 1.4 GHz, below the band. The transient gain row is held at tt alone (`function_tt`) and at every corner (`function`).
+
+The noise figure lies 0.07 to 0.12 dB above Fmin of the whole input (the pad's shunt elements, Lg and the board ahead of `lna_amp`), which the noise-parameter script of the same run gives as 1.49 dB at tt, 2.10 dB at slow_hot, 1.32 dB at slow_cold and 0.95 dB at fast_cold.
 
 ## Linearity
 
@@ -218,13 +243,16 @@ The replica's threshold mismatch moves the core current, and with it the gain. O
 | `lna_core` | 193.4 by 178.1 um | 34,440 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 | `lna_bias` | 61.0 by 33.7 um | 2,055 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 | `lna_padcap` | 48.2 by 25.2 um | 1,213 um^2 | `make layout`, `python3 -m impadine.datasheet` |
+| `lna_outmatch` | 64.6 by 54.2 um | 3,500 um^2 | `make layout`, `python3 -m impadine.datasheet` |
 
-The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and the merged row of M1 and M2 runs along its lower edge, over the left half. `lna_padcap` holds the ground pair in two n-well islands on the left, the down diode in the p-well over deep n-well in the middle and the up diode in the n-well ring on the right. The cells are placed side by side at the level above, and the offset between the core and the bias's replica that their distance brings is not simulated.
+The sizes are the bounding boxes of the GDS cells. Most of `lna_core` is the supply decoupling (6.8 pF of MIM undamped and 41 pF behind 8.2 ohm), and the merged row of M1 and M2 runs along its lower edge, over the left half. `lna_padcap` holds the ground pair in two n-well islands on the left, the down diode in the p-well over deep n-well in the middle and the up diode in the n-well ring on the right. `lna_outmatch` holds C1 and C2 side by side along its top edge, R_c2 upright at the right, and below them the output's down diode in an n-well island on `rfout` and its up diode in a vdd n-well. The cells are placed side by side at the level above, and the offset between the core and the bias's replica that their distance brings is not simulated.
 
 ![lna_core layout](plots/lna_core.png)
 
 ![lna_bias layout](plots/lna_bias.png)
 
 ![lna_padcap layout](plots/lna_padcap.png)
+
+![lna_outmatch layout](plots/lna_outmatch.png)
 
 Main drawing layers of each cell from `build/layout/` (`make layout`), with the port labels, drawn by `make datasheet`. Contacts and vias are left out.
