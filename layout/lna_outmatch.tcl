@@ -62,44 +62,9 @@ rect nwell $well_left -0.18 $well_right [+ $length 0.18]
 # STRAPS
 # As on the input pad: vss and vdd on buses beyond the stripe ends, out on two metal2 rows a quarter
 # of the length from each end.
-set strap_height 1.6
 set out_rows {5.0 15.0}
-set bus_height 1.2
-set bus_bottom [list [- -0.14 $bus_height] -0.14]
-set bus_top [list [+ $length 0.14] [+ $length 0.14 $bus_height]]
-
-foreach element $elements {
-    lassign $element kind net left
-    switch $kind {
-        ptap { tap psd psc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
-        ntap { tap nsd nsc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
-        n_stripe { n_stripe $left; set centre [+ $left 0.225]; set half 0.45; set metal 0.145 }
-        p_stripe { p_stripe $left; set centre [+ $left 0.315]; set half 0.615; set metal 0.295 }
-    }
-    if {$net in {vss vdd}} {
-        rect m1 [- $centre $metal] [lindex $bus_bottom 0] [+ $centre $metal] [lindex $bus_top 1]
-    } else {
-        foreach y $out_rows {
-            set y0 [- $y [/ $strap_height 2]]
-            set y1 [+ $y [/ $strap_height 2]]
-            rect m1 [- $centre $half 0.03] $y0 [+ $centre $half 0.03] $y1
-            rect via1 [- $centre $half] $y0 [+ $centre $half] $y1
-        }
-    }
-    dict lappend spans $net [- $centre $half 0.1] [+ $centre $half 0.1]
-}
-
-foreach net {vss vdd} {
-    set ends [dict get $spans $net]
-    set x0 [+ [min {*}$ends] 0.1]
-    set x1 [- [max {*}$ends] 0.1]
-    foreach bus [list $bus_bottom $bus_top] {
-        lassign $bus y0 y1
-        rect m1 $x0 $y0 $x1 $y1
-        rect m2 $x0 $y0 $x1 $y1
-        rect via1 [+ $x0 0.03] $y0 [- $x1 0.03] $y1
-    }
-}
+set spans [strap_elements $elements [dict create out $out_rows]]
+supply_buses $spans
 
 set out_left [min {*}[dict get $spans out]]
 set out_right [max {*}[dict get $spans out]]

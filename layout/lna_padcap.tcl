@@ -69,33 +69,9 @@ tap_path psd psc [list $ring_left $ring_bottom $ring_right $ring_bottom $ring_ri
 # so that no vss or vdd metal crosses a pad stripe. pad and sub cross on metal2 straps in rows, via1
 # under each crossing. Each pad strap adds about 6 fF to the pad and S11 has little margin left at
 # slow_hot, so there are only two, a quarter of the length from each end.
-set strap_height 1.6
 set pad_rows {5.0 15.0}
 set sub_rows {2.5 7.5 12.5 17.5}
-set bus_height 1.2
-set bus_bottom [list [- -0.14 $bus_height] -0.14]
-set bus_top [list [+ $length 0.14] [+ $length 0.14 $bus_height]]
-
-foreach element $elements {
-    lassign $element kind net left
-    switch $kind {
-        ptap { tap psd psc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
-        ntap { tap nsd nsc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
-        n_stripe { n_stripe $left; set centre [+ $left 0.225]; set half 0.45; set metal [expr {$net eq "vss" ? 0.48 : 0.145}] }
-        p_stripe { p_stripe $left; set centre [+ $left 0.315]; set half 0.615; set metal 0.295 }
-    }
-    if {$net in {vss vdd}} {
-        rect m1 [- $centre $metal] [lindex $bus_bottom 0] [+ $centre $metal] [lindex $bus_top 1]
-    } else {
-        foreach y [dict get [list pad $pad_rows sub $sub_rows] $net] {
-            set y0 [- $y [/ $strap_height 2]]
-            set y1 [+ $y [/ $strap_height 2]]
-            rect m1 [- $centre $half 0.03] $y0 [+ $centre $half 0.03] $y1
-            rect via1 [- $centre $half] $y0 [+ $centre $half] $y1
-        }
-    }
-    dict lappend spans $net [- $centre $half 0.1] [+ $centre $half 0.1]
-}
+set spans [strap_elements $elements [dict create pad $pad_rows sub $sub_rows]]
 
 foreach net {pad sub} rows [list $pad_rows $sub_rows] {
     set ends [dict get $spans $net]
@@ -111,17 +87,7 @@ foreach y $sub_rows {
     rect via1 [- $ring_left 0.13] [+ $y0 0.03] [+ $ring_left 0.13] [- $y1 0.03]
     rect m2 [- $ring_left 0.2] $y0 [min {*}[dict get $spans sub]] $y1
 }
-foreach net {vss vdd} {
-    set ends [dict get $spans $net]
-    set x0 [+ [min {*}$ends] 0.1]
-    set x1 [- [max {*}$ends] 0.1]
-    foreach bus [list $bus_bottom $bus_top] {
-        lassign $bus y0 y1
-        rect m1 $x0 $y0 $x1 $y1
-        rect m2 $x0 $y0 $x1 $y1
-        rect via1 [+ $x0 0.03] $y0 [- $x1 0.03] $y1
-    }
-}
+supply_buses $spans
 
 # PORTS
 proc port {name type net y0 y1} {

@@ -59,3 +59,53 @@ proc p_stripe {x} {
     rect m1 [+ $x 0.02] 0 [+ $x 0.61] $length
     rect mcon [+ $x 0.05] 0.06 [+ $x 0.58] [- $length 0.06]
 }
+
+# STRAPS
+# Each element meets vss or vdd on buses beyond the stripe ends, so that no supply metal crosses a pad
+# stripe, and any other net on metal2 rows, via1 under each crossing. rows maps each such net to the
+# centres of its rows. Returns each net's span, for its buses and rows.
+set strap_height 1.6
+set bus_height 1.2
+set bus_bottom [list [- -0.14 $bus_height] -0.14]
+set bus_top [list [+ $length 0.14] [+ $length 0.14 $bus_height]]
+
+proc strap_elements {elements rows} {
+    global strap_height bus_bottom bus_top
+    set spans {}
+    foreach element $elements {
+        lassign $element kind net left
+        switch $kind {
+            ptap { tap psd psc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
+            ntap { tap nsd nsc $left; set centre [+ $left 0.485]; set half 0.45; set metal 0.48 }
+            n_stripe { n_stripe $left; set centre [+ $left 0.225]; set half 0.45; set metal [expr {$net eq "vss" ? 0.48 : 0.145}] }
+            p_stripe { p_stripe $left; set centre [+ $left 0.315]; set half 0.615; set metal 0.295 }
+        }
+        if {$net in {vss vdd}} {
+            rect m1 [- $centre $metal] [lindex $bus_bottom 0] [+ $centre $metal] [lindex $bus_top 1]
+        } else {
+            foreach y [dict get $rows $net] {
+                set y0 [- $y [/ $strap_height 2]]
+                set y1 [+ $y [/ $strap_height 2]]
+                rect m1 [- $centre $half 0.03] $y0 [+ $centre $half 0.03] $y1
+                rect via1 [- $centre $half] $y0 [+ $centre $half] $y1
+            }
+        }
+        dict lappend spans $net [- $centre $half 0.1] [+ $centre $half 0.1]
+    }
+    return $spans
+}
+
+proc supply_buses {spans} {
+    global bus_bottom bus_top
+    foreach net {vss vdd} {
+        set ends [dict get $spans $net]
+        set x0 [+ [min {*}$ends] 0.1]
+        set x1 [- [max {*}$ends] 0.1]
+        foreach bus [list $bus_bottom $bus_top] {
+            lassign $bus y0 y1
+            rect m1 $x0 $y0 $x1 $y1
+            rect m2 $x0 $y0 $x1 $y1
+            rect via1 [+ $x0 0.03] $y0 [- $x1 0.03] $y1
+        }
+    }
+}

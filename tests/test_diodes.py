@@ -148,14 +148,13 @@ def drawn_diodes(gds):
     return found
 
 
-def test_the_schematic_contacts_are_those_drawn():
-    gds = ROOT / "build/layout/lna_padcap.gds"
-    netlist = ROOT / "build/netlist/lna_padcap.spice"
+def check_contacts(cell, where):
+    """The contact counts in each schematic diode's rs_int against those drawn in its stripes and taps."""
+    gds = ROOT / f"build/layout/{cell}.gds"
+    netlist = ROOT / f"build/netlist/{cell}.spice"
     for path in (gds, netlist):
         assert path.is_file(), f"{path} is missing; run make layout netlists"
     drawn = drawn_diodes(gds)
-    where = {"XD_down": ("n", "pad", True), "XD_up": ("p", "pad", True), "XD_gnd_in": ("p", "vss", False),
-             "XD_gnd_out": ("p", "sub", False)}
     assert set(drawn) == set(where.values())
     lines = {line.split()[0]: line for line in netlist.read_text().splitlines() if diodes.is_diode(line)}
     assert set(lines) == set(where)
@@ -167,19 +166,11 @@ def test_the_schematic_contacts_are_those_drawn():
         assert counts == {p_stripes: stripes, not p_stripes: taps}, f"{name}: {rs_int} against {stripes} and {taps} drawn"
 
 
+def test_the_schematic_contacts_are_those_drawn():
+    check_contacts("lna_padcap", {"XD_down": ("n", "pad", True), "XD_up": ("p", "pad", True),
+                                  "XD_gnd_in": ("p", "vss", False), "XD_gnd_out": ("p", "sub", False)})
+
+
 def test_the_output_tap_contacts_are_those_drawn():
-    gds = ROOT / "build/layout/lna_outmatch.gds"
-    netlist = ROOT / "build/netlist/lna_outmatch.spice"
-    for path in (gds, netlist):
-        assert path.is_file(), f"{path} is missing; run make layout netlists"
-    drawn = drawn_diodes(gds)
     # out is labelled on metal4, above the layers that drawn_diodes connects, so its stripes have no name
-    where = {"XD_down": ("p", "vss", False), "XD_up": ("p", "", False)}
-    assert set(drawn) == set(where.values())
-    lines = {line.split()[0]: line for line in netlist.read_text().splitlines() if diodes.is_diode(line)}
-    assert set(lines) == set(where)
-    for name, key in where.items():
-        _, _, _, rs_int = diodes.parse(lines[name])
-        counts = {bool(p_side): int(number) for p_side, number in CONTACTS.findall(rs_int)}
-        stripes, taps = drawn[key]
-        assert counts == {True: stripes, False: taps}, f"{name}: {rs_int} against {stripes} and {taps} drawn"
+    check_contacts("lna_outmatch", {"XD_down": ("p", "vss", False), "XD_up": ("p", "", False)})
