@@ -33,12 +33,6 @@ set pad_gap 1.0
 set spine_width 1.2
 set x 1.0
 set elements {}
-proc add {kind net width {space 0}} {
-    global x elements
-    set x [+ $x $space]
-    lappend elements [list $kind $net $x]
-    set x [+ $x $width]
-}
 set island_left [- $x 0.18]
 add ntap out $tap_width
 foreach _ {1 2 3 4} {

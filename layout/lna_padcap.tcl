@@ -13,12 +13,6 @@ set island_space 1.6        ;# n-well to n-well at different potentials, with ma
 set deep_space 4.6          ;# deep n-well to an n-well not joined to it needs 4.5 um
 set x 1.0
 set elements {}
-proc add {kind net width {space 0}} {
-    global x elements
-    set x [+ $x $space]
-    lappend elements [list $kind $net $x]
-    set x [+ $x $width]
-}
 set islands {}
 foreach {stripe_net well_net} {sub vss vss sub} {
     set island_left [- $x 0.18]

@@ -60,6 +60,14 @@ proc p_stripe {x} {
     rect mcon [+ $x 0.05] 0.06 [+ $x 0.58] [- $length 0.06]
 }
 
+# Places an element of the row at x, after space, and moves x past it
+proc add {kind net width {space 0}} {
+    global x elements
+    set x [+ $x $space]
+    lappend elements [list $kind $net $x]
+    set x [+ $x $width]
+}
+
 # STRAPS
 # Each element meets vss or vdd on buses beyond the stripe ends, so that no supply metal crosses a pad
 # stripe, and any other net on metal2 rows, via1 under each crossing. rows maps each such net to the
