@@ -45,16 +45,16 @@ With `en` low the core and the mirror are off, and the reference current still f
 | slow_cold | 3.55 mA | 100.0 uA | 26.8 us |
 | fast_cold | 4.50 mA | 100.0 uA | 21.2 us |
 
-The figures come from `signoff sim signoff/impadine.toml supply --samples 0 --corner tt,slow_hot,slow_cold,fast_cold` on the extracted netlist of the merged core, and are those of the two-row core to the last digit shown.
+The figures come from `signoff sim signoff/impadine.toml supply --samples 0 --corner tt,slow_hot,slow_cold,fast_cold` on the four drawn cells extracted, and are those of the merged core before the output's diodes to the last digit shown.
 
 The disabled amplifier's input is no longer matched, so most of the source's power is reflected, and the signal leaks through at about -31 to -33 dB.
 
 | Corner | S11 at 2.14 GHz | S21 at 2.14 GHz | S12 at 2.14 GHz | S22 at 2.14 GHz | vdd plus iref |
 |---|---|---|---|---|---|
-| tt | -2.3 dB | -32.4 dB | -32.6 dB | -8.3 dB | 100.0 uA |
+| tt | -2.3 dB | -32.2 dB | -32.5 dB | -8.7 dB | 100.0 uA |
 | slow_hot | -2.4 dB | -33.0 dB | -33.5 dB | -10.5 dB | 100.0 uA |
 | slow_cold | -2.4 dB | -33.0 dB | -33.3 dB | -11.0 dB | 100.0 uA |
-| fast_cold | -2.1 dB | -30.8 dB | -30.9 dB | -6.1 dB | 100.0 uA |
+| fast_cold | -2.1 dB | -30.8 dB | -30.8 dB | -6.3 dB | 100.0 uA |
 
 These figures come from `make enable-off`, which runs `signoff sim records/enable_off.toml enable_off --samples 0` (`benches/enable_off.sp`, the board network of every bench with `en` held at 0 V) on the extracted netlist and writes `records/enable_off.md`.
 
@@ -84,7 +84,7 @@ The HBM bench (`benches/esd.sp`) drives the standard 2 kV waveform (1.33 A peak,
 
 Extracted, from the `esd` bench of `signoff run signoff/impadine.toml`. The IP holds 5.0 V on every oxide at 2 kV HBM against vdd in positive polarity and against `vss_in` in negative polarity. Against vdd in negative polarity and against `vss_out` in both, the zap crosses the ground pair or the up diode with the clamp, and the IP does not hold 2 kV. All misses are listed in the project's open items.
 
-The ground pair sets the trade. With the pair alone scaled on the schematic pad network at tt (`make pair-size`, `records/pair_size.md`), eight times the drawn size holds both negative zaps that cross it (4.88 and 3.06 V), but the lowest mu over the board's square of returns then falls to 0.99 at fast_cold. The positive zap against `vss_in` still reads 7.47 V at sixteen times.
+The ground pair sets the trade. With the pair alone scaled on the schematic pad network at tt (`make pair-size`, `records/pair_size.md`), eight times the drawn size holds both negative zaps that cross it (4.88 and 3.06 V), but the lowest mu over the board's square of returns then falls to 1.00 at fast_cold. The positive zap against `vss_in` still reads 7.47 V at sixteen times.
 
 ### Output pad
 
@@ -124,9 +124,9 @@ Every figure in this datasheet is simulated with this network, and a board must 
 
 The two ground returns must stay separate down to the board's ground plane. Each may lie anywhere from 0.1 to 0.75 nH, independently of the other, with a coupling coefficient between the two bond wires of up to 0.3. The sp bench checks that square in every run, at 50 cases (each return at 0.1, 0.2, 0.3, 0.5 and 0.75 nH, the coupling at 0 and at 0.3), and project rows hold mu at 1.05 or more at every corner at the square's corners and at its lowest case, and at 1.0 or more up to 30 GHz with both returns at 0.75 nH. A recorded sweep of the square in 0.1 nH steps at fast_cold (`make ground-returns`, `records/ground_returns.md`) finds its worst point. The coupling record (`make coupling`) shows how much more the split can bear.
 
-- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.143 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.077 or more.
-- A join of 100 ohm across the grounds leaves mu at 1.223 or more, and joins of 10 ohm and 1 ohm at 1.090 and 1.057 or more, though S11 then rises to -8.9 dB at slow_hot.
-- Both ground leads at 1 nH take mu to 0.75 to 0.90 at every corner, a listed miss in the project's open items.
+- Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.145 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.080 or more.
+- A join of 100 ohm across the grounds leaves mu at 1.212 or more, and joins of 10 ohm and 1 ohm at 1.061 and 1.025 or more (the latter a listed miss of the project's 1.05), though S11 then rises to -8.9 dB at slow_hot.
+- Both ground leads at 1 nH take mu to 0.75 to 0.91 at every corner, a listed miss in the project's open items.
 
 A package must still never join `vss_in` and `vss_out` through a shared lead, plane or substrate tap, because the joins above cost the input match.
 
@@ -134,7 +134,7 @@ The S-parameters are referred to the source side of the DC block and to the `rfo
 
 ## First measurement
 
-At tt a first board should see S21 of 12.9 to 13.0 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 11.5 to 14.4 dB and the noise figure 1.0 to 2.2 dB. The gain peaks at 2.12 GHz at tt, and between 2.05 GHz (slow_hot) and 2.20 GHz (fast_cold) at the other corners. S22 in the band is -10.5 dB or lower at tt and rises to -8.0 dB at fast_cold, because R_c2 spoils the tap's Q. These figures are extracted and come from the sp bench and the curve runs below (`make datasheet`).
+At tt a first board should see S21 of 13.0 to 13.1 dB across the band and a noise figure of about 1.6 dB at 2.14 GHz, both after de-embedding the cables and connectors up to the DC block. Over the corners S21 at 2.14 GHz is 11.6 to 14.4 dB and the noise figure 1.0 to 2.2 dB. The gain peaks at 2.115 GHz at tt, and between 2.05 GHz (slow_hot) and 2.19 GHz (fast_cold) at the other corners. The extraction counts about 4.6% more capacitance across the tap's two MIMs than the kit's card holds, so silicon should peak about 20 MHz higher. S22 in the band is -10.9 dB or lower at tt and rises to -8.3 dB at fast_cold, because R_c2 spoils the tap's Q. These figures are extracted and come from the sp bench and the curve runs below (`make datasheet`).
 
 ![S11, S21, S12 and S22 from 1 to 4 GHz at the four corners](plots/s_parameters.png)
 
@@ -169,17 +169,17 @@ The noise figure lies 0.07 to 0.12 dB above Fmin of the whole input (the pad's s
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.21 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 to 1.1 dB at -4 dBm.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.08 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 to 1.1 dB at -4 dBm.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| IIP3 | model | -0.27 dBm | -0.43 dBm | -1.05 dBm | -0.88 dBm |
-| IIP3 of the cubic fitted to the transistors | extracted | -0.32 dBm | -0.58 dBm | -1.27 dBm | -0.70 dBm |
-| Input P1dB | model | -9.83 dBm | -8.97 dBm | -8.69 dBm | -11.01 dBm |
-| Input P1dB | extracted | -9.62 dBm | -8.93 dBm | -8.67 dBm | -10.92 dBm |
-| Noise figure at 2.14 GHz, in the board network | model | 1.53 dB | 2.17 dB | 1.37 dB | 0.99 dB |
+| IIP3 | model | -0.29 dBm | -0.49 dBm | -1.08 dBm | -0.97 dBm |
+| IIP3 of the cubic fitted to the transistors | extracted | -0.33 dBm | -0.64 dBm | -1.28 dBm | -0.72 dBm |
+| Input P1dB | model | -9.86 dBm | -9.20 dBm | -9.00 dBm | -11.24 dBm |
+| Input P1dB | extracted | -9.86 dBm | -9.16 dBm | -8.98 dBm | -11.16 dBm |
+| Noise figure at 2.14 GHz, in the board network | model | 1.53 dB | 2.17 dB | 1.36 dB | 0.99 dB |
 
-The figures come from `signoff sim signoff/impadine.toml model --samples 0`, the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.03 to 0.05 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
+The figures come from `signoff sim signoff/impadine.toml model --samples 0` (`make budget`), the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.03 to 0.05 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
 
 ![Gain against available input power, transistors beside the model, at the four corners](plots/compression.png)
 
@@ -191,13 +191,13 @@ Two equal tones at 2.13 and 2.15 GHz through the whole circuit, extracted, at tt
 
 | Quantity | Figure |
 |---|---|
-| IIP3 from lines of slope 1 and 3 through the lowest power, worse product (2.17 GHz) | -0.47 dBm |
-| The same, 2.11 GHz product | -0.10 dBm |
-| The same at half the time step, worse product | -0.24 dBm |
-| IM3 slope | 3.00 to 3.06 |
-| IIP3 from the model at tt | -0.27 dBm |
+| IIP3 from lines of slope 1 and 3 through the lowest power, worse product (2.17 GHz) | -0.28 dBm |
+| The same, 2.11 GHz product | -0.00 dBm |
+| The same at half the time step, worse product | -0.25 dBm |
+| IM3 slope | 3.05 to 3.06 |
+| IIP3 from the model at tt | -0.29 dBm |
 
-The model's IIP3 lies 0.20 dB above the customary two-tone figure at the bench's step, and 0.03 dB below it at half the step. A first measurement should expect an IIP3 near -0.5 dBm at tt.
+The model's IIP3 lies 0.01 dB below the customary two-tone figure at the bench's step, and 0.04 dB below it at half the step. A first measurement should expect an IIP3 near -0.3 dBm at tt.
 
 ![Output power of the fundamental and IM3 against tone power at tt](plots/two_tone.png)
 
@@ -209,10 +209,10 @@ The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB 
 
 | Corner | Amplifier noise figure, model | Amplifier noise figure, noise bench | Receiver noise figure | Receiver IIP3 |
 |---|---|---|---|---|
-| tt | 1.53 dB | 1.57 dB | 4.26 dB | -6.93 dBm |
-| slow_hot | 2.17 dB | 2.22 dB | 5.32 dB | -5.84 dBm |
-| slow_cold | 1.36 dB | 1.40 dB | 4.55 dB | -6.55 dBm |
-| fast_cold | 0.99 dB | 1.02 dB | 3.33 dB | -8.19 dBm |
+| tt | 1.53 dB | 1.57 dB | 4.23 dB | -6.98 dBm |
+| slow_hot | 2.17 dB | 2.22 dB | 5.28 dB | -5.93 dBm |
+| slow_cold | 1.36 dB | 1.40 dB | 4.51 dB | -6.62 dBm |
+| fast_cold | 0.99 dB | 1.02 dB | 3.32 dB | -8.24 dBm |
 
 The cascade takes the model's noise figure, which reads 0.03 to 0.05 dB below the noise bench on the transistors of the same run.
 
@@ -220,14 +220,14 @@ The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.
 
 ## Corners beyond the locked set
 
-The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row on the merged core. The worst figures are these.
+The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row on the four drawn cells. The worst figures are these.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, lowest in band | 9 dB min | 12.15 dB | ff, res and cap high, 1.9 V, 85 C |
-| S11, highest in band | -7 dB max | -13.46 dB | ss, res and cap low, 1.7 V, 85 C |
+| S21, lowest in band | 9 dB min | 12.22 dB | ff, res and cap high, 1.9 V, 85 C |
+| S11, highest in band | -7 dB max | -13.31 dB | ss, res and cap low, 1.7 V, 85 C |
 | Noise figure at 2.14 GHz | 4.0 dB max | 1.93 dB | ss, res and cap low, 1.7 V, 85 C |
-| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.222 | ff, res and cap high, 1.9 V, 85 C |
+| mu, lowest from 10 MHz to 10 GHz | above 1 | 1.211 | ss, res and cap low, 1.7 V, -40 C |
 | Supply current, vdd plus iref | 8.5 mA max | 4.74 mA | ff, res and cap high, 1.9 V, 85 C |
 
 The lowest supply current of the crossings is 3.55 mA, at ss with res and cap low, 1.7 V and -40 C.

@@ -4,10 +4,10 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 
 | Corner | LNA gain (dB) | LNA NF, model (dB) | LNA NF, noise bench (dB) | LNA IIP3 (dBm) | Receiver gain (dB) | Receiver NF (dB) | Receiver IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 12.88 | 1.53 | 1.57 | -0.27 | 20.88 | 4.26 | -6.93 |
-| slow_hot | 11.37 | 2.17 | 2.22 | -0.43 | 19.37 | 5.32 | -5.84 |
-| slow_cold | 12.11 | 1.36 | 1.40 | -1.05 | 20.11 | 4.55 | -6.55 |
-| fast_cold | 14.29 | 0.99 | 1.02 | -0.88 | 22.29 | 3.33 | -8.19 |
+| tt | 12.94 | 1.53 | 1.57 | -0.29 | 20.94 | 4.23 | -6.98 |
+| slow_hot | 11.46 | 2.17 | 2.22 | -0.49 | 19.46 | 5.28 | -5.93 |
+| slow_cold | 12.20 | 1.36 | 1.40 | -1.08 | 20.20 | 4.51 | -6.62 |
+| fast_cold | 14.33 | 0.99 | 1.02 | -0.97 | 22.33 | 3.32 | -8.24 |
 
 | Stage | Gain (dB) | NF (dB) | IIP3 (dBm) | Source |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ LNA figures come from the Verilog-A model at each corner (`signoff sim signoff/i
 
 | Receiver figure | Worst | Where | Target | Target source |
 |---|---|---|---|---|
-| Noise figure | 5.32 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
-| IIP3 | -8.19 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
+| Noise figure | 5.28 dB | slow_hot | at most 9 dB | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, reference sensitivity test case (eq. 2.2) |
+| IIP3 | -8.24 dBm | fast_cold | at least -16.9 dBm | "CMOS Low-Noise Amplifier Design for Reconfigurable Mobile Terminals", section 2.2.1, intermodulation test case (eq. 2.5) |
 
 0 of the receiver figures miss their target.
