@@ -46,7 +46,7 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/lna_padcap.gds build/layout/lna_outmatch.gds: layout/stripes.tcl
 
-# Each drawn cell's configuration simulates the other drawn cell as its extracted netlist.
+# Each drawn cell's configuration simulates the other drawn cells as their extracted netlists.
 extract: $(EXTRACTED)
 
 build/extracted/lna_bias.spice: build/layout/lna_bias.gds build/netlist/lna_bias.spice
