@@ -311,6 +311,9 @@ and 35 fF at the output's 0 V, from a one-diode deck outside the project).
   At 23 and 27 um S22 rose to -7.5 dB at fast_cold (-8.3 dB at 23.5 and 28 um), and the worst S11 over the
   corners to -12.9 dB, so we took 23.5 and 28 um, which puts the peak about 20 MHz below the band's centre
   as extracted and near it without the overlap.
+* The first cut of the drawn tap failed DRC on capm.11: C2's MIM stood closer than 1.34 um to C1's bottom
+  plate. C2 now sits 1.2 um further from C1 than the two generated cells' outlines touching, and DRC is
+  clean (``signoff run signoff/lna_outmatch.toml``).
 * Lg was picked again on the four drawn cells. The design mode's Lg-only picks are 9.17 nH at tt, 8.69 at
   slow_hot, 8.88 at slow_cold and 9.85 at fast_cold, and the sp bench at 9.2, 9.4 and 9.6 nH gave a worst S11
   over the corners of -12.65, -13.22 and -12.57 dB (``signoff sim signoff/impadine.toml sp --samples 0 --at

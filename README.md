@@ -46,7 +46,7 @@ The kit's diode cards carry 981e-12 ohm in series, so each diode of `lna_padcap`
 - The replica in `lna_bias` repeats M1's finger, pitch, orientation, dummies and well. The two cells have no common layout and are placed side by side at the level above. The offset that their distance brings is not simulated.
 - In `lna_padcap` every diode stripe and tap is contacted along its whole 20 um, with three contact columns in each tap. D_down sits in a `vss` p-well over deep n-well, D_up in the vdd n-well that rings it, and each diode of the ground pair in an n-well island of its own in the substrate, 4.6 um from the deep n-well. The pad's stripes keep 1 um from their taps, because the fringe of the pad's metal is capacitance at the pad.
 - The extracted netlists keep `vss_in` and `vss_out` apart. They are joined only by R_gnd, the ground pair and lossless capacitance: 29 fF in the core, 9 fF in the bias and 39 fF of wiring in the pad network (`make extract`), beside the pad shield's 180 fF in the input pad estimate, and 97 fF and 33 fF from `vss_in` to vdd through the two deep n-wells of the core and bias.
-- In `lna_outmatch` C1 and C2 sit side by side above the two diode wells, joined by a metal4 bridge on `out`, with R_c2 upright beside C2 and a `vss` ring as the only substrate tap. `out` reaches C1's bottom plate up a metal2 spine between the diode wells. Its 300 fF of extracted capacitance holds about 112 fF that the kit's Magic technology counts across the two MIMs (metal4 over metal3 at 84 aF/um^2, 46 fF across C1 and 66 fF across C2), 74 fF from `out` to `vss`, most of it the n-well island of D_down, and 24 fF from `out` to vdd.
+- In `lna_outmatch` C1 and C2 sit side by side above the two diode wells, joined by a metal4 bridge on `out`, with R_c2 upright beside C2 and a `vss` ring as the only substrate tap. `out` reaches C1's bottom plate up a metal2 spine between the diode wells. Its 300 fF of extracted capacitance (`make extract`) holds about 112 fF that the kit's Magic technology counts across the two MIMs (metal4 over metal3 at 84 aF/um^2, 46 fF across C1 and 66 fF across C2), 74 fF from `out` to `vss`, most of it the n-well island of D_down, and 24 fF from `out` to vdd.
 - The gate-resistance estimate takes the poly of fingers contacted at one end, one contact a finger and 0.45 ohm for the drawn straps, 3.44 ohm at tt (1.72 ohm in the two-row core).
 
 ## Model

@@ -169,7 +169,7 @@ The noise figure lies 0.07 to 0.12 dB above Fmin of the whole input (the pad's s
 
 ## Linearity
 
-The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.08 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.8 to 1.1 dB at -4 dBm.
+The model bench fits a cubic to an extracted single-tone power sweep at each corner, from the lowest powers only, and runs the compression sweep on the fitted model. The transistors compress from the lowest power with no expansion. At slow_hot and slow_cold they compress more slowly than their cubic, and there the model's cubic takes a saturating form with the same cubic term, fitted to their P1dB. The model follows the transistors to the input P1dB within 0.08 dB at every corner. Beyond it the saturating form compresses less than the transistors at slow_hot and slow_cold, by 0.7 to 1.2 dB at -4 dBm.
 
 | Figure | Netlist | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -179,7 +179,7 @@ The model bench fits a cubic to an extracted single-tone power sweep at each cor
 | Input P1dB | extracted | -9.86 dBm | -9.16 dBm | -8.98 dBm | -11.16 dBm |
 | Noise figure at 2.14 GHz, in the board network | model | 1.53 dB | 2.17 dB | 1.36 dB | 0.99 dB |
 
-The figures come from `signoff sim signoff/impadine.toml model --samples 0` (`make budget`), the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.03 to 0.05 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
+The figures come from `signoff sim signoff/impadine.toml model --samples 0` (`make budget`), the same bench as in the sign-off run, with the transistors' power sweep at tight tolerances (reltol of 1e-4). The model's noise figure reads 0.03 to 0.06 dB below the noise bench at every corner. The pad's diodes stay reverse biased up to the input P1dB, so their capacitance moves IIP3 little.
 
 ![Gain against available input power, transistors beside the model, at the four corners](plots/compression.png)
 
@@ -214,7 +214,7 @@ The model's gain, noise figure and IIP3 at each corner are cascaded with a 2 dB 
 | slow_cold | 1.36 dB | 1.40 dB | 4.51 dB | -6.62 dBm |
 | fast_cold | 0.99 dB | 1.02 dB | 3.32 dB | -8.24 dBm |
 
-The cascade takes the model's noise figure, which reads 0.03 to 0.05 dB below the noise bench on the transistors of the same run.
+The cascade takes the model's noise figure, which reads 0.03 to 0.06 dB below the noise bench on the transistors of the same run.
 
 The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.9 dBm, are met at every corner. A duplexer ahead of the amplifier takes its loss from the noise-figure margin.
 
