@@ -64,8 +64,8 @@ Findings
        crossings do not, and S11 reaches -6.3 to -7.7 dB there.
      - medium
      - Typical S11 target of -14 dB or lower. The crossings are run once outside CI.
-     - ``make crossings`` (``records/crossings.md``): every crossing meets every row on the extracted cells,
-       S11 at worst -11.8 dB at ff with cap high at 85 C.
+     - ``make crossings`` (``records/crossings.md``): every crossing meets every row on the extracted cells
+       with the board's nominal ground returns, S11 at worst -13.31 dB at ss with res and cap low, 1.7 V and 85 C.
    * - DR7
      - A 6% shift of the output tank costs 1.7 to 1.9 dB at the far band edge with a loaded Q of 5.
      - medium

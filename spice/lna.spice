@@ -18,8 +18,8 @@ c_shield vss sub {180f*pad_scale}
 * AMPLIFIER
 * The degenerated cascode from the pad inwards, without the pad's shunt elements.
 .subckt lna_amp pad rfout vdd vss_in vss_out
-* Ls of 1.3 nH holds mu above 1.05 with ground returns of up to 0.75 nH each. It lowers M1's gain near
-* 5.6 GHz, where the two returns resonate with the couplings between the grounds.
+* Ls of 1.3 nH holds mu above 1.05 at the locked corners with ground returns of up to 0.75 nH each. It
+* lowers M1's gain near 5.6 GHz, where the two returns resonate with the couplings between the grounds.
 .param f_center=2.14g q_onchip=8 ls_value=1.3n ld_value=5n
 * strap from the layout: M1's met1 to met3 strap below the row, fed from the cell's left edge, and one mcon a finger
 xrg pad g lna_gate_resistance fingers=120 finger_w=2 gate_l=0.15 strap=0.45

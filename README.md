@@ -150,7 +150,7 @@ Runs outside CI, each a make target that writes a table under `records/`, failur
 | `make budget` | the model bench at every corner, then the Friis cascade with the stages behind the amplifier (`records/budget.toml`, `impadine/budget.py`) | `records/budget.md` |
 | `make datasheet` | S-parameter and noise-figure curves at every corner, extracted (`records/curves.toml`), then the plots of `doc/datasheet.md` from them, the model bench's runs, the two-tone points and the layouts (`impadine/datasheet.py`) | `doc/plots/` |
 
-Every record of the table was run again on the four drawn cells, except the well, down-diode and clamp-ramp records, which still hold the merged core with `lna_outmatch` as its schematic (the clamp-ramp record runs the kit's clamp alone), and except where a record scales the pad network's schematic (esd-size, pair-size, well-resistance, down-diode-ground), as its table says. Every crossing meets every row (S11 is -13.31 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). With the output's diodes (`make coupling`), mu stays at 1.145 or more with another 180 fF between the grounds and at 1.080 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds hold 1.061 and 1.025, the latter a listed miss of the project's 1.05 (1.090 and 1.057 before). Both ground leads at 1 nH take mu to 0.75 to 0.91 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps, the positive zap at `rfout` against `vss_in` and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.3 dB), where the negative zap against vdd still reads 5.83 V and the positive zap at `rfout` against `vss_in` 5.78 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (5.61 to 10.69 V), with mu unchanged.
+Every record of the table was run again on the four drawn cells, except the well, down-diode and clamp-ramp records, which still hold the merged core with `lna_outmatch` as its schematic (the clamp-ramp record runs the kit's clamp alone), and except where a record scales the pad network's schematic (esd-size, pair-size, well-resistance, down-diode-ground), as its table says. Every crossing meets every row with the board's nominal ground returns (S11 is -13.31 dB at worst, at ss with res and cap low, 1.7 V and 85 C, and the noise figure 1.93 dB there). With the output's diodes (`make coupling`), mu stays at 1.145 or more with another 180 fF between the grounds and at 1.080 or more with another 250 fF, and joins of 10 ohm and 1 ohm across the grounds hold 1.061 and 1.025, the latter a listed miss of the project's 1.05 (1.090 and 1.057 before). Both ground leads at 1 nH take mu to 0.75 to 0.91 at every corner, a listed miss. The pair record shows the ground pair's trade between the negative zaps, the positive zap at `rfout` against `vss_in` and mu over the square of returns, and the well record how much the ESD figures rest on the wells being flooded. `records/crossings_schematic.md` and `records/coupling_schematic.md` were written by the same targets on the schematic with wire loads, before the layouts. The size record shows every zap's oxide voltage falling with the diodes' size and the match failing at four times the drawn size (S11 of -6.3 dB), where the negative zap against vdd still reads 5.83 V and the positive zap at `rfout` against `vss_in` 5.78 V. The down diode in the substrate would pass the negative zap against `vss_out` (3.06 V at tt) but fail the one against `vss_in` (5.61 to 10.69 V), with mu unchanged.
 
 The two-tone record reads IIP3 the customary way, from lines of slope 1 and 3 through the fundamental and the third-order product at the lowest tone power, for each product. On the four drawn cells it is -0.28 dBm at tt for the worse product (2.17 GHz) and -0.00 dBm for the other, and it moves 0.06 dB at most at half the time step. The model's IIP3 at tt, -0.29 dBm, lies 0.01 dB below it at the bench's step. The IM3 slopes are 3.05 to 3.06. The decks run at tight tolerances (reltol of 1e-4, vntol of 1e-8, chgtol of 1e-18), because ngspice's default ones leak charge onto the pad behind R_bias under drive. The run with both tones off holds the pad's DC to under a microvolt. The Friis budget gives a receiver noise figure of 5.28 dB at worst (slow_hot) against 9 dB and an IIP3 of -8.24 dBm at worst (fast_cold) against -16.9 dBm. `make datasheet` runs after `make two-tone` and after a model run at every corner (`signoff sim signoff/impadine.toml model --samples 0`), whose folders it reads.
 

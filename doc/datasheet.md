@@ -122,7 +122,7 @@ Every figure in this datasheet is simulated with this network, and a board must 
 | Ground return of `vss_out` | 0.5 nH and 0.1 ohm | kept apart from `vss_in`, 0.1 to 0.75 nH |
 | Coupling of the two ground returns | 0 | at most 0.3 |
 
-The two ground returns must stay separate down to the board's ground plane. Each may lie anywhere from 0.1 to 0.75 nH, independently of the other, with a coupling coefficient between the two bond wires of up to 0.3. The sp bench checks that square in every run, at 50 cases (each return at 0.1, 0.2, 0.3, 0.5 and 0.75 nH, the coupling at 0 and at 0.3), and project rows hold mu at 1.05 or more at every corner at the square's corners and at its lowest case, and at 1.0 or more up to 30 GHz with both returns at 0.75 nH. A recorded sweep of the square in 0.1 nH steps at fast_cold (`make ground-returns`, `records/ground_returns.md`) finds its worst point. The coupling record (`make coupling`) shows how much more the split can bear.
+The two ground returns must stay separate down to the board's ground plane. Each may lie anywhere from 0.1 to 0.75 nH, independently of the other, with a coupling coefficient between the two bond wires of up to 0.3. The square holds mu above 1 at the four locked corners. At ff with res and cap high it does not: long returns with little coupling take mu below 1 near the top of the square. The sp bench checks that square in every run, at 50 cases (each return at 0.1, 0.2, 0.3, 0.5 and 0.75 nH, the coupling at 0 and at 0.3), and project rows hold mu at 1.05 or more at every corner at the square's corners and at its lowest case, and at 1.0 or more up to 30 GHz with both returns at 0.75 nH. A recorded sweep of the square in 0.1 nH steps at fast_cold (`make ground-returns`, `records/ground_returns.md`) finds its worst point. The coupling record (`make coupling`) shows how much more the split can bear.
 
 - Another 180 fF between the grounds and 60 fF to vdd leave mu at 1.145 or more, and another 250 fF, twice the estimate with the ground pair and the pad network's wiring, at 1.080 or more.
 - A join of 100 ohm across the grounds leaves mu at 1.212 or more, and joins of 10 ohm and 1 ohm at 1.061 and 1.025 or more (the latter a listed miss of the project's 1.05), though S11 then rises to -8.9 dB at slow_hot.
@@ -220,7 +220,7 @@ The targets of the UMTS FDD receiver, a noise figure of 9 dB and an IIP3 of -16.
 
 ## Corners beyond the locked set
 
-The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row on the four drawn cells. The worst figures are these.
+The crossings run the sp, noise and supply benches at six corners where process, cap and pad shifts add at the input instead of cancelling (`make crossings`, extracted). Every crossing meets every row on the four drawn cells with the board's nominal ground returns. The worst figures are these.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
